@@ -1,0 +1,89 @@
+Design review
+=============
+
+This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With h_n = h_p = 0.34 um, the Metal1 of a PMOS gate head that faces the VDD rail comes within 0.07 um of the rail, and M1.b asks for 0.18 um. The kit DRC deck flags it.
+     - high
+     - The PMOS heads face the ntap outer leg and the PMOS fingers start at 2.53 + h_n, so no head faces a rail. The band budget h_n + h_p <= 0.68 um is kept.
+     - The ``signoff`` DRC passes on adi_esw_x1 and adi_hsw0_x1. ``tests/placement.test`` checks that the rails are 0.44 um wide at y = 0, 3.78 and 7.56 um.
+   * - 2
+     - A sine reference of pi^2/8 times the linear one ignores that R(v) of an lv transmission gate is about ten times higher at mid-swing, where a sine ramp is fastest. Simulated sine to linear ratios came out at 1.40 (tt) and 1.42 (ss) instead of 1.234.
+     - high
+     - The sine reference is :math:`(\pi/T)\int R\,C^2\sqrt{v(V-v)}\,dv`. The factor pi^2/8 is kept only for the hand check on a constant resistor.
+     - Spec row esw_sine_error of the esw_energy bench, and a unit test of the integral on a constant resistor. Neither exists yet, and the pending list (``signoff/pending``) carries both.
+   * - 3
+     - V_T/V_DD of the lv devices at 1.2 V is 0.38 to 0.49 rather than 0.25. Under sine drive adi_tgsel_x2 therefore loses 3.7 to 4.8 times as much as a fully-on gate at every gamma, so the unfaulted cell fails a limit of 2.5 and the planted fault has no passing row to break.
+     - high
+     - The chain and the selectors run on trapezoidal six-phase clocks, which hold both gates fully on through each edge. The trapezoidal ratio tgsel_energy_ratio is the binding row, and tgsel_sine_ratio is a stretch row beside the paper's 1.8. The bench window takes in the neighbouring edges of the phase, so exchanged controls raise the ratio.
+     - The tgsel_energy bench and the planted fault with the controls of adi_tgsel_x2 exchanged. The cell, the bench and the fault do not exist yet, and the pending list carries them.
+   * - 4
+     - In a ring whose neighbours are all idle, P1 stays at 0 and P3_N at VDD, so no switch closes and every latch keeps its stage at 0. A line started only at its head stalls at its tail, because its last stages never receive s(i+1) to s(i+3).
+     - high
+     - The chain is a line. The bench or a trigger drives its head and tail ports, and the block brings them out as block ports.
+     - The sr6_chain bench and the block_waves bench. Neither exists yet, and the pending list carries both.
+   * - 5
+     - If both rails share the nFET gate P1 and the pFET gate P3_N, the pFET on the S_N rail closes near -120 degrees with about 0.8 V across it and ties the latch to PHA_N. The nFET of the falling switch on S_N also closes while the rising switch still conducts. The Y_N rail of adi_tgsel_x2 fails in the same way.
+     - high
+     - The complement rail is driven by the mirrored controls. adi_sr6_x1 gains P1_N, P3, N1_N and N3 and has 20 ports, and adi_tgsel_x2 gains CN_N and CP.
+     - The sr6_chain bench, for pulse order and energy, and the tgsel_energy bench. Neither exists yet, and the pending list carries both.
+   * - 6
+     - A floating latch with one release input, on a line whose rise and fall are 240 degrees apart, is released for one edge and holds the line against the other. Current then flows from VDD into the power-clock. A second latch on the same line would fight the first edge.
+     - high
+     - adi_flatch_x1 has two release inputs, D1 and D2, in series in both the footer and the header, which makes eight FETs.
+     - The flatch_hold bench, with release_ok for each input, and the block_waves bench. Neither exists yet, and the pending list carries both.
+   * - 7
+     - On sine edges of 180 degrees, the four edges of ``\00/11\00/11`` use up the 720 degrees of a twelve-stage revolution and leave no flat part. No mapping from characters to slots was given, and ``000/111\00000`` has 13 characters.
+     - high
+     - One character is one step of the trapezoidal six-phase clocks. Pattern one rises in step 3 and falls in step 7 by taking the rise of PH3 and the fall of PH4, with the hand-over in step 5. Pattern two is PH3 itself for two cycles.
+     - The block_waves bench. It does not exist yet, and the pending list carries it.
+   * - 8
+     - Loss taken as (V(in) - V(out)) times a pin current also counts the charge of the cell's own capacitance on that side, about 0.76 fF at W = 0.34 um. It reads 27% high from the input pin and 28% low from the output pin against the source balance of 6.81 aJ at 2 fF and 16 ns. The balance resolves 0.25% at reltol 1e-6, so the reason given for rejecting it did not hold.
+     - high
+     - Loss is the energy balance of every source over whole cycles at reltol 1e-6, and each edge is given half a cycle's loss.
+     - The esw_energy bench, and a unit test against an ideal resistor and capacitor. Neither exists yet, and the pending list carries both.
+   * - 9
+     - R(v) runs from 2.2 kOhm at the rails to 22.7 kOhm at mid-swing. With RC taken from the rail value, 20 RC is 0.43 ns, where E T is 27% below its slow value, and the hand check is off by a factor of 0.4 to 5 depending on where R is read.
+     - medium
+     - The proof's ramp times run from 20 to 500 R_avg C, with R_avg the swing average of R(v). The hand check uses R_avg as well.
+     - The esw_energy bench and the hand-check unit test. Neither exists yet, and the pending list carries both.
+   * - 10
+     - When each point's ramps are scaled to its own RC, E = C V^2 / k ranks the points by capacitance alone. The smallest device and gamma 0.5 then win, although they dissipate more at any fixed ramp time.
+     - medium
+     - Every point and corner shares one absolute ramp grid, 0.25 to 16 ns in factors of two, and energy is compared at 2 ns.
+     - A loop test with two points of different size at one ramp time. The sizing loop and its tests do not exist yet, and the pending list carries them.
+   * - 11
+     - ``signoff extract --out`` defaults to build/signoff/NAME and empties that folder first, so a second loop worker deletes the extraction folder of the first while it runs.
+     - medium
+     - Each point passes its own ``--out`` and ``--to``, both inside the point's run folder.
+     - A loop test that runs two points at once. It does not exist yet, and the pending list carries it.
+   * - 12
+     - Gamma 3 with equal finger counts gives h_n = 0.17 um and h_p = 0.51 um. That fits the 0.68 um budget but breaks Gat.d and Cnt.e against the inner leg. Fingers must be 0.30 to 0.38 um wide, so width alone only reaches gamma 0.79 to 1.27.
+     - medium
+     - The record procedures choose the pFET finger count, refuse any finger outside 0.30 to 0.38 um and name the band in the message.
+     - ``tests/record.test`` covers finger widths just inside and just past 0.30 and 0.38 um, a record one 5 nm grid step over the band budget, the pFET finger counts at gamma 0.5 and 3, and records refused for a missing key, a non-numeric value or a negative width. The ``signoff`` DRC at the end points of the sweep waits for the sizing loop, and the pending list carries it.
+   * - 13
+     - The generator draws the poly heads of a multi-finger device 0.21 um apart on a 0.51 um pitch, well under the template's gate spacing of 0.36 um.
+     - medium
+     - ``adi::device`` joins the heads of one device with a single poly bar, which starts 0.07 um from the diffusion.
+     - The ``signoff`` DRC and LVS pass on adi_esw_x1, whose devices have two nFET and two pFET fingers each. ``tests/placement.test`` measures every GatPoly space and notch in each built cell at 0.36 um or more.
+   * - 14
+     - The six-phase chain has no reset. A latch that powers up at 1 is never cleared, and its pulse drives the neighbouring stages against their latches although nothing was launched.
+     - high
+     - adi_sr6_x1 gets a half switch to logic 0 on S and S_N. It is driven by a reset that is on while VDD rises and stays on until the phases run. The rule stands in the cell list (Six-phase chain).
+     - One run of the sr6_chain bench that starts from latches at 1. The case has not been simulated, the cell and the bench do not exist yet, and the pending list carries the case.
+   * - 15
+     - A pulse launched at the head ports in every six-step cycle shorts two phases through S. The next pulse turns on the pFET of the rising switch while S is still at 1 and PHA falls, and the pFET of the falling switch is still on from PHB at 1. Launches 12 steps apart do not have this fault.
+     - high
+     - Launches at the head ports are at least 12 steps apart. The rule stands in the cell list (Six-phase chain).
+     - The sr6_chain bench launches two pulses 12 steps apart. The case has not been simulated, the bench does not exist yet, and the pending list carries the case.

@@ -1,0 +1,133 @@
+Cell template
+=============
+
+Every cell is 7.56 um tall, two rows of sg13g2_stdcell, and a whole number of 0.48 um sites wide. It is placed on DoubleCoreSite (lef/adi_site.lef). VSS runs on both outer Metal1 rails and VDD on the middle one. The rails are 0.44 um wide, centred on y = 0, 3.78 and 7.56 um, and run the full width of the cell. The two VSS rails are joined by the level above, so the sign-off treats VSS as a port in two labelled pieces.
+
+The lower half holds the NMOS band above the VSS rail and the PMOS band below the VDD rail. The upper half is its mirror about y = 3.78 um. Every NMOS group sits in a closed ptap ring and every PMOS group in a closed ntap ring, so each cell is tapped on its own.
+
+Band plan
+---------
+
+The bands follow from the nFET finger width h_n, the pFET finger width h_p and the diffusion space d, which is the record's spacing times Act.b (0.42 um at spacing 2). The table gives the lower half at spacing 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - y (um)
+     - At h_n = h_p = 0.34 um
+   * - ptap outer leg, under the VSS rail
+     - -0.15 to 0.15
+     - -0.15 to 0.15
+   * - NMOS fingers
+     - 0.57 to 0.57 + h_n
+     - 0.57 to 0.91
+   * - NMOS gate heads, facing up
+     - 0.44 above the fingers
+     - 0.91 to 1.28
+   * - ptap inner leg
+     - 1.01 + h_n to 1.31 + h_n
+     - 1.35 to 1.65
+   * - NWell edge
+     - 1.55 + h_n
+     - 1.89
+   * - ntap outer leg
+     - 1.79 + h_n to 2.09 + h_n
+     - 2.13 to 2.43
+   * - PMOS gate heads, facing down
+     - 0.44 below the fingers
+     - 2.50 to 2.87
+   * - PMOS fingers
+     - 2.53 + h_n to 2.53 + h_n + h_p
+     - 2.87 to 3.21
+   * - ntap middle leg, under the VDD rail
+     - 3.63 to 3.93
+     - 3.63 to 3.93
+
+The gate head takes 0.37 um of GatPoly from the kit's generator and Gat.d adds 0.07 um, which together make the 0.44 um gap. Both bands must then fit 1.52 - 2d um, which is h_n + h_p <= 0.68 um at spacing 2 and 1.10 um at spacing 1. No gate head faces a rail. Its Metal1 would sit 0.07 um from the rail where M1.b asks for 0.18 um.
+
+NWell runs from the NWell edge of the lower half to that of the upper half and 0.24 um past both side edges, as in the kit's cells. A neighbour's NWell therefore reaches 0.24 um into the cell from about y = 1.75 um, so the ptap ring is kept 0.46 um or more from each side edge (NW.f, 0.24 um, taken diagonally over the 0.10 um between the inner leg and that well).
+
+Sizing record
+-------------
+
+A sizing record is a Tcl dict of four fields.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - w_n
+     - total nFET width of a device, um
+   * - gamma
+     - pFET to nFET width ratio
+   * - fingers
+     - nFET fingers a device
+   * - spacing
+     - multiple of Act.b and Gat.b for diffusion and gate spacing, at least 1
+
+``adi::record::fit`` takes the nFET finger width as w_n/fingers and the least pFET finger count whose width lies in 0.30 to 0.38 um and fits the band budget beside the nFET. Widths are snapped to the 5 nm grid. A record that does not fit is refused with a message that names the field, the band and the width. Below 0.30 um the generator widens the diffusion contacts and pushes the head into Gat.d and Cnt.e against the inner leg. The finger counts and widths are stored as properties of the Magic cell (adi_n_fingers, adi_p_fingers, adi_h_n, adi_h_p).
+
+Procedures
+----------
+
+Layout sources (layout/CELL.tcl) hold the cell's record and the calls below and nothing else. ``tcl/build.tcl`` runs one of them in a Magic batch session and writes build/gds, build/lef and build/mag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Draws
+   * - ``adi::template name width record``
+     - the outline (FIXED_BBOX, written as prBoundary), rails, tap legs under the rails with contacts on the 0.48 um grid, and NWell
+   * - ``adi::ring kind half x0 x1``
+     - the inner or outer leg and both side legs of a ptap or ntap ring
+   * - ``adi::device name kind half x``
+     - one FET through ``sg13g2::sg13_lv_nmos`` or ``sg13_lv_pmos`` (``magic::gencell``) with its diffusion's left edge at x, heads toward the inner legs, one GatPoly bar and one Metal1 bar over the heads, and source and drain pads grown to M1.d
+   * - ``adi::column track index device ...``
+     - Metal2 down one source or drain column of several devices, with a Via1 on each pad, widened over the track it is pinned on
+   * - ``adi::gate device track``
+     - the head bar carried sideways to a Via1 on a Metal2 track
+   * - ``adi::strap device index rail``
+     - Metal1 from a source or drain pad to a rail
+   * - ``adi::route layer at from to``
+     - a straight Metal1 (horizontal) or Metal2 (vertical) wire
+   * - ``adi::via x y``
+     - a Via1 with the pads that V1.c1 and M2.c1 ask for
+   * - ``adi::pin``, ``adi::rails``, ``adi::ports``
+     - labelled ports, the supply ports on the rails, and the port order of the schematic
+
+The generator draws the heads of a multi-finger device 0.21 um apart on its 0.51 um contact pitch. The GatPoly bar spans all heads from 0.07 um off the diffusion, so the only GatPoly gap left between fingers is the 0.38 um between the gate stems. Signal pins are on Metal2 tracks at x = 0.24 + 0.48k. The contact pitch of 0.51 um does not match the track pitch, so a column 0.03 um off its track is drawn wide enough to cover the track.
+
+Cells as built
+--------------
+
+The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Record
+     - Fingers (n, p)
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Least GatPoly space (um)
+   * - adi_esw_x1
+     - w_n 0.68, gamma 1, fingers 2, spacing 2
+     - 2 of 0.34, 2 of 0.34
+     - 4.32 by 7.56
+     - 32.66
+     - 6.76
+     - 0.38
+   * - adi_hsw0_x1
+     - w_n 0.34, gamma 1, fingers 1, spacing 2
+     - 1 of 0.34, 1 of 0.34
+     - 3.84 by 7.56
+     - 29.03
+     - 1.40
+     - none in reach
+
+The rails measure 0.44 um at all three row lines in both cells. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 uses the lower half alone, with Y and Y_N stacked on one track.

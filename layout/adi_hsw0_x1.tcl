@@ -1,0 +1,23 @@
+adi::template adi_hsw0_x1 3.84 {w_n 0.34 gamma 1 fingers 1 spacing 2}
+
+adi::ring ptap lower 0.78 3.03
+adi::ring ntap lower 0.78 3.03
+adi::device n_lower nmos lower 1.50
+adi::device p_lower pmos lower 1.50
+
+# sources to the rails
+adi::strap n_lower 0 0
+adi::strap p_lower 0 3.78
+
+# drains share track 4, y below and y_n above the free tracks
+lassign [adi::column [adi::track 4] 1 n_lower] y0 y1
+adi::pin Y metal2 [expr {[adi::track 4] - 0.10}] $y0 [expr {[adi::track 4] + 0.10}] 1.60 output
+lassign [adi::column [adi::track 4] 1 p_lower] y0 y1
+adi::pin Y_N metal2 [expr {[adi::track 4] - 0.10}] 1.90 [expr {[adi::track 4] + 0.10}] $y1 output
+
+set c [adi::gate n_lower [adi::track 2]]
+adi::pin C metal2 [expr {[adi::track 2] - 0.10}] [expr {$c - 0.145}] [expr {[adi::track 2] + 0.10}] 2.10 input
+set cn [adi::gate p_lower [adi::track 5]]
+adi::pin C_N metal2 [expr {[adi::track 5] - 0.10}] 1.60 [expr {[adi::track 5] + 0.10}] [expr {$cn + 0.145}] input
+adi::rails
+adi::ports {C C_N Y Y_N VDD VSS}

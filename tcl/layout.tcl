@@ -1,0 +1,368 @@
+namespace eval adi {
+    variable site 0.48
+    variable height 7.56
+    variable row 3.78
+    variable rail_half 0.22
+    variable leg 0.30
+    variable track_origin 0.24
+
+    # kit rules the template uses
+    variable nw_e 0.24
+    variable nw_f 0.24
+    variable gat_d 0.07
+
+    # geometry of the kit's Magic generator for lv devices with fingers
+    # of 0.30 to 0.38 um: contact pitch, end contact, head length and the
+    # nwell it draws around a pfet
+    variable pitch 0.51
+    variable end 0.15
+    variable head 0.37
+    variable endcap 0.18
+    variable device_well 0.31
+    variable head_pad {0.275 0.535}
+    variable head_rise {0.14 0.30}
+
+    variable cell ""
+    variable fitted {}
+    variable width 0
+    variable devices
+    array set devices {}
+}
+
+proc adi::fail {message} {
+    return -code error -errorcode {ADI LAYOUT} "adi: $message"
+}
+
+proc adi::mirror {half y} {
+    variable height
+    if {$half eq "lower"} {
+        return $y
+    }
+    return [expr {$height - $y}]
+}
+
+proc adi::paint_box {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+proc adi::half_box {layer half x0 y0 x1 y1} {
+    paint_box $layer $x0 [mirror $half $y0] $x1 [mirror $half $y1]
+}
+
+# bands of the lower half, in um from the VSS row line
+proc adi::bands {} {
+    variable fitted
+    variable head
+    variable gat_d
+    variable leg
+    variable nw_e
+    variable nw_f
+    set d [dict get $fitted diffusion_space]
+    set h_n [dict get $fitted h_n]
+    set h_p [dict get $fitted h_p]
+    set n_bottom [expr {$leg / 2.0 + $d}]
+    set n_top [expr {$n_bottom + $h_n}]
+    set inner [expr {$n_top + $head + $gat_d}]
+    set well [expr {$inner + $leg + $nw_f}]
+    set outer [expr {$well + $nw_e}]
+    set p_bottom [expr {$outer + $leg + $head + $gat_d}]
+    set p_top [expr {$p_bottom + $h_p}]
+    return [dict create nmos [list $n_bottom $n_top] inner [list $inner [expr {$inner + $leg}]] \
+        well $well outer [list $outer [expr {$outer + $leg}]] pmos [list $p_bottom $p_top]]
+}
+
+# template: outline, rails, outer and middle tap legs and nwell
+proc adi::template {name width record} {
+    variable site
+    variable height
+    variable row
+    variable rail_half
+    variable leg
+    variable nw_e
+    variable track_origin
+    variable cell
+    variable fitted
+    variable devices
+
+    set fitted [adi::record::fit $record]
+    if {abs($width / $site - round($width / $site)) > 1e-6} {
+        fail "template: width $width um is not a multiple of the $site um site"
+    }
+    set cell $name
+    set adi::width $width
+    array unset devices
+
+    load $name -silent
+    select top cell
+    catch {delete}
+    snap internal
+    property FIXED_BBOX [list 0 0 $width $height]
+    property LEFclass CORE
+    property LEFsite DoubleCoreSite
+    property LEFsymmetry "X Y"
+    foreach key {w_n gamma fingers spacing h_n h_p n_fingers p_fingers} {
+        property adi_$key [dict get $fitted $key]
+    }
+
+    # rails
+    foreach y [list 0 $row $height] {
+        paint_box metal1 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}]
+    }
+
+    # tap legs under the rails, contacts on the track grid
+    set half_leg [expr {$leg / 2.0}]
+    foreach y [list 0 $height] {
+        paint_box psubdiff 0 [expr {$y - $half_leg}] $width [expr {$y + $half_leg}]
+    }
+    paint_box nsubdiff 0 [expr {$row - $half_leg}] $width [expr {$row + $half_leg}]
+    set count [expr {round($width / $site)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$track_origin + $k * $site}]
+        foreach {layer y} [list psc 0 nsc $row psc $height] {
+            paint_box $layer [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+        }
+    }
+
+    # nwell past both side edges, as the kit's cells draw it
+    set well [dict get [bands] well]
+    paint_box nwell -$nw_e $well [expr {$width + $nw_e}] [expr {$height - $well}]
+    return $fitted
+}
+
+# ring: ptap or ntap ring of one half between x0 and x1
+proc adi::ring {kind half x0 x1} {
+    variable leg
+    variable row
+    set bands [bands]
+    if {$kind eq "ptap"} {
+        lassign [dict get $bands inner] y0 y1
+        set layer psubdiff
+        set base [expr {-$leg / 2.0}]
+    } elseif {$kind eq "ntap"} {
+        lassign [dict get $bands outer] y0 y1
+        set layer nsubdiff
+        set base [expr {$row + $leg / 2.0}]
+    } else {
+        fail "ring: kind $kind is neither ptap nor ntap"
+    }
+    half_box $layer $half $x0 $y0 $x1 $y1
+    half_box $layer $half $x0 $base [expr {$x0 + $leg}] $y1
+    half_box $layer $half [expr {$x1 - $leg}] $base $x1 $y1
+}
+
+# device: one fet through the kit's generator, diffusion left edge at x
+proc adi::device {name kind half x} {
+    variable fitted
+    variable devices
+    variable head
+    variable endcap
+    variable device_well
+    variable pitch
+    variable end
+    variable head_pad
+    variable head_rise
+    variable gat_d
+
+    set bands [bands]
+    if {$kind eq "nmos"} {
+        set w [dict get $fitted h_n]
+        set fingers [dict get $fitted n_fingers]
+        lassign [dict get $bands nmos] b0 b1
+        set toward 1
+        set generator sg13g2::sg13_lv_nmos
+        set well 0
+    } elseif {$kind eq "pmos"} {
+        set w [dict get $fitted h_p]
+        set fingers [dict get $fitted p_fingers]
+        lassign [dict get $bands pmos] b0 b1
+        set toward -1
+        set generator sg13g2::sg13_lv_pmos
+        set well $device_well
+    } else {
+        fail "device: kind $kind is neither nmos nor pmos"
+    }
+
+    # heads face the inner ptap leg or the outer ntap leg, never a rail
+    if {$half eq "upper"} {
+        set toward [expr {-$toward}]
+        set y0 [mirror upper $b1]
+        set y1 [mirror upper $b0]
+    } else {
+        set y0 $b0
+        set y1 $b1
+    }
+    if {$toward > 0} {
+        set topc 1
+        set botc 0
+        set below [expr {max($endcap, $well)}]
+    } else {
+        set topc 0
+        set botc 1
+        set below $head
+    }
+    box values [expr {$x - $well}] [expr {$y0 - $below}] [expr {$x - $well}] [expr {$y0 - $below}]
+    set instance [magic::gencell $generator $name w $w l 0.13 nf $fingers m 1 \
+        topc $topc botc $botc guard 0 viasrc 0 viadrn 0 viagate 0 full_metal 1]
+
+    set columns {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend columns [expr {$x + $end + $i * $pitch}]
+    }
+    set pad [expr {($y0 + $y1) / 2.0}]
+
+    # the generator's pads miss M1.d, so each grows toward the rail
+    foreach column $columns {
+        set near [expr {$pad + $toward * 0.105}]
+        set far [expr {$pad - $toward * 0.195}]
+        paint_box metal1 [expr {$column - 0.15}] $near [expr {$column + 0.15}] $far
+    }
+
+    # one poly bar and one metal1 bar over all heads
+    set edge [expr {$toward > 0 ? $y1 : $y0}]
+    lassign $head_pad p0 p1
+    lassign $head_rise r0 r1
+    set bar0 [expr {$edge + $toward * $r0}]
+    set bar1 [expr {$edge + $toward * $r1}]
+    set first [lindex $columns 1]
+    set last [lindex $columns end-1]
+    set head_left [expr {$x + $p0}]
+    set head_right [expr {$x + ($fingers - 1) * $pitch + $p1}]
+    if {$fingers > 1} {
+        set poly0 [expr {$edge + $toward * $gat_d}]
+        set poly1 [expr {$edge + $toward * $head}]
+        paint_box poly [expr {$head_left - 0.02}] $poly0 [expr {$head_right + 0.02}] $poly1
+        paint_box metal1 $head_left $bar0 $head_right $bar1
+    }
+    set devices($name) [dict create kind $kind half $half x $x columns $columns pad $pad \
+        bar [list $bar0 $bar1] toward $toward head [list $head_left $head_right] \
+        diffusion [list $y0 $y1] instance $instance]
+    return $devices($name)
+}
+
+proc adi::info {name key} {
+    variable devices
+    if {![::info exists devices($name)]} {
+        fail "no device $name"
+    }
+    return [dict get $devices($name) $key]
+}
+
+# a via1 with the pads that V1.c1 and M2.c1 want
+proc adi::via {x y} {
+    paint_box metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    paint_box metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+    paint_box via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# route: a straight wire; metal2 runs vertical on x, metal1 horizontal on y
+proc adi::route {layer at from to {width ""}} {
+    if {$layer eq "metal2"} {
+        if {$width eq ""} {
+            set width 0.20
+        }
+        set w [expr {$width / 2.0}]
+        paint_box metal2 [expr {$at - $w}] $from [expr {$at + $w}] $to
+    } elseif {$layer eq "metal1"} {
+        if {$width eq ""} {
+            set width 0.21
+        }
+        set w [expr {$width / 2.0}]
+        paint_box metal1 $from [expr {$at - $w}] $to [expr {$at + $w}]
+    } else {
+        fail "route: layer $layer is neither metal1 nor metal2"
+    }
+}
+
+# column: metal2 down a source or drain column of several devices, widened
+# over the track it is pinned on
+proc adi::column {track index args} {
+    set ys {}
+    set xs {}
+    foreach name $args {
+        set x [lindex [info $name columns] $index]
+        set y [info $name pad]
+        lappend xs $x
+        lappend ys $y
+    }
+    set x [lindex $xs 0]
+    foreach other $xs {
+        if {abs($other - $x) > 1e-6} {
+            fail "column: devices $args do not share column $index"
+        }
+    }
+    if {abs($track - $x) > 0.05} {
+        fail "column: track $track is [format %.3f [expr {abs($track - $x)}]] um from column $index at $x"
+    }
+    foreach y $ys {
+        via $x $y
+    }
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+    paint_box metal2 [expr {min($x, $track) - 0.10}] $y0 [expr {max($x, $track) + 0.10}] $y1
+    return [list $y0 $y1]
+}
+
+# gate: carry a device's head bar sideways to a via on track x
+proc adi::gate {name track} {
+    lassign [info $name bar] b0 b1
+    lassign [info $name head] h0 h1
+    set toward [info $name toward]
+    set near [expr {$toward > 0 ? min($b0, $b1) : max($b0, $b1)}]
+    set y [expr {$near + $toward * 0.105}]
+    paint_box metal1 [expr {min($track - 0.145, $h0)}] $b0 [expr {max($track + 0.145, $h1)}] $b1
+    via $track $y
+    return $y
+}
+
+# strap: metal1 from a source or drain pad straight to a rail
+proc adi::strap {name index rail} {
+    set x [lindex [info $name columns] $index]
+    set y [info $name pad]
+    paint_box metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail
+}
+
+# pin: a labelled port over a rectangle of metal1 or metal2
+proc adi::pin {name layer x0 y0 x1 y1 direction {use signal}} {
+    paint_box $layer $x0 $y0 $x1 $y1
+    box values $x0 $y0 $x1 $y1
+    label $name FreeSans 0.1 0 0 0 c $layer
+    port make
+    port class $direction
+    port use $use
+}
+
+# rails: the supply ports, each rail a labelled piece
+proc adi::rails {} {
+    variable width
+    variable row
+    variable height
+    variable rail_half
+    foreach {name y} [list VSS 0 VDD $row VSS $height] {
+        set use [expr {$name eq "VDD" ? "power" : "ground"}]
+        box values 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}]
+        label $name FreeSans 0.1 0 0 0 c metal1
+        port make
+        port class inout
+        port use $use
+    }
+}
+
+# track: x of metal2 track k
+proc adi::track {k} {
+    variable track_origin
+    variable site
+    return [expr {$track_origin + $k * $site}]
+}
+
+# ports: number the ports in the order of the schematic's .subckt line
+proc adi::ports {names} {
+    set index 1
+    foreach name $names {
+        if {[catch {port $name index $index} message]} {
+            fail "ports: $name: $message"
+        }
+        incr index
+    }
+}

@@ -1,0 +1,47 @@
+# AdiabaticSwitchSizer
+
+AdiabaticSwitchSizer is a cell library for dual-rail adiabatic switch logic on IHP SG13G2, with a Tcl sizing and layout loop. Every switch is a pair of CMOS transmission gates of sg13_lv_nmos and sg13_lv_pmos devices, after the electroid switch of Frank and Solomon (Electroid-Oriented Adiabatic Switching Circuits, sections I to IV), and every signal is a dual-rail pair. Cells are double height (7.56 um) on a 0.48 um site and sit in two rows of sg13g2_stdcell.
+
+Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit's Magic device generators draw every transistor. No kit cell is read, copied or renamed.
+
+## Cells
+
+| Cell | FETs | Function | Size (um) |
+|---|---|---|---|
+| adi_esw_x1 | 4 | electroid switch, Y = A and Y_N = A_N while C = 1, else both float | 4.32 by 7.56 |
+| adi_hsw0_x1 | 2 | half switch to logic 0, Y to VSS and Y_N to VDD while C = 1 | 3.84 by 7.56 |
+
+The template, the band plan and the placement procedures are described in doc/template.rst. The cells and views still to be built are listed in signoff/pending.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` draws every cell and writes its GDS, LEF and Magic view into build/. `make views` copies the rebuilt LEF files over the committed ones in lef/. `make test` draws the cells, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic with the kit's ihp-sg13g2.magicrc | layout from the layout sources, GDS and LEF |
+| KLayout's Python module, named by PYTHON_EXE | layout measurements in the tests |
+| tclsh with tcllib (tcltest, json) | the `adi` package and the tests |
+| `signoff` | the project's sign-off |
+
+The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of this library. It checks DRC in the kit's KLayout deck, LVS, extraction, LEF, originality, abutment with kit cells, the cells' logic and Liberty, and every specification row of signoff/adi.limits.toml, which is a locked copy of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and everything not met or not built stands in signoff/pending. No tool named in the plan has been replaced by another.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe |
+| layout/ | one layout source a cell |
+| cdl/ | one hand-written schematic a cell |
+| lef/ | committed LEF views and the DoubleCoreSite |
+| verilog/ | functional models |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | the reference manual and the design review table |
+| tests/ | tcltest files, cases/ and fixtures/ |
