@@ -2,14 +2,23 @@ TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = adi_esw_x1 adi_hsw0_x1
+CORNERS = typ_1p20V_25C slow_1p08V_125C
+TYPICAL = typ_1p20V_25C
+
 GDS = $(CELLS:%=build/gds/%.gds)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LIBS = $(CORNERS:%=build/lib/adi_%.lib)
+MODELS = $(CELLS:%=build/verilog/%.v)
 PLACEMENT = tcl/record.tcl tcl/layout.tcl tcl/build.tcl
+CHARACTERISER = char/char.tcl char/cells.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/liberty.tcl
 
-.PHONY: all cells views signoff test clean
+.PHONY: all cells char views signoff test clean
 
-all: cells
+all: cells char
 
 cells: $(GDS)
+
+char: $(LIBS) $(MODELS)
 
 # magic exits 0 after a failed layout source, so the missing GDS is the verdict
 build/gds/%.gds: layout/%.tcl $(PLACEMENT)
@@ -19,13 +28,32 @@ build/gds/%.gds: layout/%.tcl $(PLACEMENT)
 		</dev/null >log/$*.magic.log 2>&1
 	@test -f $@ || { grep -i 'error\|adi:' build/log/$*.magic.log; echo "no layout for $*"; exit 1; }
 
-views: cells
-	cp $(CELLS:%=build/lef/%.lef) lef/
+# one extraction for all cells, because signoff extract empties its work folder
+build/extracted/.done: $(GDS) $(CELLS:%=cdl/%.cdl) signoff/adi.toml
+	signoff extract signoff/adi.toml $(CELLS)
+	@touch $@
 
-signoff: cells
+define characterise
+build/char/$(1)/$(2)/values.txt: build/extracted/.done $(CHARACTERISER)
+	$(TCLSH) char/char.tcl run $(1) $(2)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call characterise,$(corner),$(cell)))))
+
+build/lib/adi_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell)/values.txt)
+	$(TCLSH) char/char.tcl liberty $* $(CELLS)
+
+build/verilog/%.v: verilog/%.v build/lib/adi_$(TYPICAL).lib char/specify.tcl
+	$(TCLSH) char/specify.tcl build/lib/adi_$(TYPICAL).lib build/verilog $<
+
+views: cells char
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
+
+signoff: cells char
 	signoff run signoff/adi.toml
 
-test: cells
+test: cells char
 	$(TCLSH) tests/all.tcl
 
 clean:

@@ -1,5 +1,9 @@
 package ifneeded adi 0.1 [list apply {{dir} {
     source [file join $dir record.tcl]
     source [file join $dir probe.tcl]
+    source [file join $dir corners.tcl]
+    source [file join $dir ngspice.tcl]
+    source [file join $dir liberty.tcl]
+    source [file join $dir energy.tcl]
     package provide adi 0.1
 }} $dir]

@@ -28,7 +28,7 @@ proc adi::probe::parse {text} {
             fail "unparsed line '$line'"
         }
         foreach value [lrange $words 1 end] {
-            if {$value ne "none" && ![string is double -strict $value]} {
+            if {$value ne "none" && ![adi::finite $value]} {
                 fail "unparsed line '$line'"
             }
         }

@@ -16,6 +16,11 @@ namespace eval adi::record {
     variable half_span [expr {3.63 - 0.15}]
 }
 
+# finite: a number that is neither nan nor infinite
+proc adi::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 proc adi::record::fail {field message} {
     return -code error -errorcode [list ADI RECORD $field] "adi: record: $field: $message"
 }
@@ -25,7 +30,7 @@ proc adi::record::number {record field} {
         fail $field "missing"
     }
     set value [dict get $record $field]
-    if {![string is double -strict $value]} {
+    if {![adi::finite $value]} {
         fail $field "not a number: '$value'"
     }
     return $value

@@ -1,0 +1,33 @@
+# characterisation view of each cell: ports in schematic order, the
+# dual-rail input pairs, the outputs with their function, the pass arcs
+# and the enable pair
+set cells {
+    adi_esw_x1 {
+        ports {A A_N C C_N Y Y_N VDD VSS}
+        pairs {A A_N C C_N}
+        enable {C C_N}
+        outputs {
+            Y {function A data A}
+            Y_N {function A_N data A_N}
+        }
+    }
+    adi_hsw0_x1 {
+        ports {C C_N Y Y_N VDD VSS}
+        pairs {C C_N}
+        enable {C C_N}
+        outputs {
+            Y {function 0}
+            Y_N {function 1}
+        }
+    }
+}
+
+# table axes: input transition (ns, 20 to 80%) and load (pF)
+set slews {0.05 0.15 0.5 1.5 4 10}
+set loads {0.001 0.003 0.01 0.03 0.1}
+
+# disable arcs: the output is pulled toward the other rail through this
+# resistor; the arc ends when it has moved this share of the supply, and
+# its transition is 20 to 80% of the way from its start to the pull
+set disable_pull 10e3
+set disable_share 0.1

@@ -1,0 +1,467 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root tcl]
+package require adi
+source [file join $here cells.tcl]
+
+proc fail {message} {
+    return -code error -errorcode {ADI CHAR} "adi: char: $message"
+}
+
+proc num {value} {
+    return [format %.6g $value]
+}
+
+# sources and loads, every level and time a parameter
+proc circuit {cell spec corner} {
+    set vdd [dict get $corner vdd]
+    set lines {}
+    set ports [dict get $spec ports]
+    lappend lines ".include [file join $::root build extracted $cell.spice]"
+    lappend lines "xdut [string tolower [join $ports]] $cell"
+    lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
+    foreach pin [inputs $spec] {
+        set p [string tolower $pin]
+        lappend lines ".param ${p}_a=0 ${p}_b=0 ${p}_t=1n ${p}_r=1n"
+        lappend lines "v$p $p 0 pwl(0 {${p}_a} {${p}_t} {${p}_a} {${p}_t+${p}_r} {${p}_b} 1 {${p}_b})"
+    }
+    foreach pin [dict keys [dict get $spec outputs]] {
+        set p [string tolower $pin]
+        lappend lines ".param ${p}_c=1f ${p}_g=0 ${p}_u=0 ${p}_rel=0 ${p}_rd=1e12 ${p}_w=0"
+        lappend lines ".param ${p}_rs=1e12 ${p}_sa=0 ${p}_sb=0 ${p}_st=1n ${p}_sr=1n"
+        lappend lines "c$p $p 0 {${p}_c}"
+        lappend lines "b$p $p 0 i={${p}_g}*(v($p)-{${p}_u})*(time < {${p}_rel} ? 1 : 0)"
+        lappend lines "rd$p $p ${p}_dis {${p}_rd}" "vd$p ${p}_dis 0 {${p}_w}"
+        lappend lines "rs$p $p ${p}_src {${p}_rs}"
+        lappend lines "vs$p ${p}_src 0 pwl(0 {${p}_sa} {${p}_st} {${p}_sa} {${p}_st+${p}_sr} {${p}_sb} 1 {${p}_sb})"
+    }
+    return $lines
+}
+
+proc inputs {spec} {
+    return [lrange [dict get $spec ports] 0 end-[expr {[dict size [dict get $spec outputs]] + 2}]]
+}
+
+proc other {spec pin} {
+    set pairs [dict get $spec pairs]
+    set index [lsearch -exact $pairs $pin]
+    if {$index < 0} {
+        fail "$pin is in no pair"
+    }
+    return [lindex $pairs [expr {$index ^ 1}]]
+}
+
+# one transient: settings as a dict of parameter values, measures as
+# ngspice meas lines whose results are echoed under their key
+proc simulation {settings stop step measures} {
+    set lines {}
+    dict for {name value} $settings {
+        lappend lines "alterparam [string tolower $name]=[num $value]"
+    }
+    lappend lines "reset" "tran [num $step] [num $stop] 0 [num $step]"
+    foreach {key line} $measures {
+        if {$key eq "-"} {
+            lappend lines $line
+            continue
+        }
+        lappend lines "meas tran [string map {. _} $key] $line"
+        lappend lines "echo adi $key = \$&[string map {. _} $key]"
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# levels of every input for a state: pin -> level in volts
+proc levels {spec state vdd} {
+    set result {}
+    dict for {pin value} $state {
+        dict set result $pin [expr {$value ? $vdd : 0.0}]
+        dict set result [other $spec $pin] [expr {$value ? 0.0 : $vdd}]
+    }
+    return $result
+}
+
+proc hold {spec state vdd} {
+    set settings {}
+    dict for {pin level} [levels $spec $state $vdd] {
+        set p [string tolower $pin]
+        dict set settings ${p}_a $level
+        dict set settings ${p}_b $level
+    }
+    return $settings
+}
+
+proc quiet {spec} {
+    set settings {}
+    foreach pin [dict keys [dict get $spec outputs]] {
+        set p [string tolower $pin]
+        foreach {key value} {c 0 g 0 u 0 rel 0 rd 1e12 w 0 rs 1e12 sa 0 sb 0} {
+            dict set settings ${p}_$key $value
+        }
+    }
+    return $settings
+}
+
+# an edge on a pair: the true pin moves to rising's level, its complement the other way
+proc edge {spec pin rising vdd t0 ramp} {
+    set settings {}
+    set from [expr {$rising ? 0.0 : $vdd}]
+    set to [expr {$rising ? $vdd : 0.0}]
+    foreach {p a b} [list $pin $from $to [other $spec $pin] $to $from] {
+        set p [string tolower $p]
+        dict set settings ${p}_a $a
+        dict set settings ${p}_b $b
+        dict set settings ${p}_t $t0
+        dict set settings ${p}_r $ramp
+    }
+    return $settings
+}
+
+proc function_level {spec output state} {
+    set function [dict get $spec outputs $output function]
+    if {$function in {0 1}} {
+        return $function
+    }
+    if {[dict exists $state $function]} {
+        return [dict get $state $function]
+    }
+    return [expr {![dict get $state [other $spec $function]]}]
+}
+
+proc crossing {pin rising} {
+    return [expr {$rising ? "rise=1" : "fall=1"}]
+}
+
+# the sweep of one cell at one corner
+proc plan {cell spec corner} {
+    global slews loads disable_pull disable_share
+    set vdd [dict get $corner vdd]
+    set half [num [expr {$vdd / 2.0}]]
+    set low [num [expr {0.2 * $vdd}]]
+    set high [num [expr {0.8 * $vdd}]]
+    lassign [dict get $spec enable] control control_n
+    set outputs [dict keys [dict get $spec outputs]]
+    set data {}
+    foreach output $outputs {
+        if {[dict exists $spec outputs $output data]} {
+            lappend data [dict get $spec outputs $output data]
+        }
+    }
+    set data_pin [lindex $data 0]
+    set states [expr {$data_pin eq "" ? [list {}] : [list [list $data_pin 1] [list $data_pin 0]]}]
+    set lines {}
+
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set slew [expr {[lindex $slews $i] * 1e-9}]
+        set ramp [expr {$slew / 0.6}]
+        set t0 0.2e-9
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set load [expr {[lindex $loads $j] * 1e-12}]
+            set stop [expr {$t0 + $ramp + 1e-9 + 1e5 * $load}]
+            set step [expr {min($ramp / 50.0, 2e-11)}]
+            set point "s$i.l$j"
+            set base [quiet $spec]
+            foreach output $outputs {
+                dict set base [string tolower $output]_c $load
+            }
+
+            # pass arcs, switch closed
+            if {$data_pin ne ""} {
+                foreach rising {1 0} {
+                    set settings [dict merge $base [hold $spec [list $control 1] $vdd] \
+                        [edge $spec $data_pin $rising $vdd $t0 $ramp]]
+                    set measures {}
+                    foreach output $outputs {
+                        set pin [dict get $spec outputs $output data]
+                        set up [expr {$pin eq $data_pin ? $rising : !$rising}]
+                        set o [string tolower $output]
+                        set dir [expr {$up ? "rise" : "fall"}]
+                        set from [expr {$up ? $low : $high}]
+                        set to [expr {$up ? $high : $low}]
+                        lappend measures "$point.delay.$pin.$output.$dir" \
+                            "trig v([string tolower $pin]) val=$half [crossing $pin $up] targ v($o) val=$half [crossing $o $up]"
+                        lappend measures "$point.slew.$pin.$output.$dir" \
+                            "trig v($o) val=$from [crossing $o $up] targ v($o) val=$to [crossing $o $up]"
+                    }
+                    lappend lines {*}[simulation $settings $stop $step $measures]
+                }
+            }
+
+            # enable arcs, one output moving from the other rail while the
+            # rest are held at their enabled level, as the kit's checks see them
+            foreach state $states {
+                foreach measured $outputs {
+                    set settings [dict merge $base [hold $spec $state $vdd] \
+                        [edge $spec $control 1 $vdd $t0 $ramp]]
+                    set measures {}
+                    foreach output $outputs {
+                        set o [string tolower $output]
+                        set level [function_level $spec $output $state]
+                        set start [expr {$output eq $measured ? !$level : $level}]
+                        dict set settings ${o}_g 1
+                        dict set settings ${o}_u [expr {$start ? $vdd : 0.0}]
+                        dict set settings ${o}_rel $t0
+                    }
+                    set o [string tolower $measured]
+                    set up [function_level $spec $measured $state]
+                    set dir [expr {$up ? "rise" : "fall"}]
+                    set from [expr {$up ? $low : $high}]
+                    set to [expr {$up ? $high : $low}]
+                    foreach {pin pin_up} [list $control 1 $control_n 0] {
+                        lappend measures "$point.enable.$pin.$measured.$dir" \
+                            "trig v([string tolower $pin]) val=$half [crossing $pin $pin_up] targ v($o) val=$half td=[num $t0] [crossing $o $up]"
+                    }
+                    lappend measures "$point.enable_slew.$control.$measured.$dir" \
+                        "trig v($o) val=$from td=[num $t0] [crossing $o $up] targ v($o) val=$to td=[num $t0] [crossing $o $up]"
+                    lappend lines {*}[simulation $settings $stop $step $measures]
+                }
+            }
+
+            # disable arcs, every output pulled toward its other rail
+            foreach state $states {
+                set settings [dict merge $base [hold $spec $state $vdd] \
+                    [edge $spec $control 0 $vdd $t0 $ramp]]
+                set measures {}
+                foreach output $outputs {
+                    set o [string tolower $output]
+                    set level [function_level $spec $output $state]
+                    set target [expr {$level ? 0.0 : $vdd}]
+                    dict set settings ${o}_rd $disable_pull
+                    dict set settings ${o}_w $target
+                    set up [expr {!$level}]
+                    set dir [expr {$up ? "rise" : "fall"}]
+                    set start "$point.start.[dict values $state].$output"
+                    set share [expr {($up ? 1 : -1) * $disable_share * $vdd}]
+                    lappend measures $start "find v($o) at=[num $t0]"
+                    set mark [string map {. _} $start]
+                    lappend measures - "let mark_$o = $mark + [num $share]"
+                    lappend measures - "let low_$o = $mark + 0.2 * ([num $target] - $mark)"
+                    lappend measures - "let high_$o = $mark + 0.8 * ([num $target] - $mark)"
+                    foreach {pin pin_up} [list $control 0 $control_n 1] {
+                        lappend measures "$point.disable.$pin.$output.$dir" \
+                            "trig v([string tolower $pin]) val=$half [crossing $pin $pin_up] targ v($o) val=\$&mark_$o td=[num $t0] [crossing $o $up]"
+                    }
+                    lappend measures "$point.disable_slew.$control.$output.$dir" \
+                        "trig v($o) val=\$&low_$o td=[num $t0] [crossing $o $up] targ v($o) val=\$&high_$o td=[num $t0] [crossing $o $up]"
+                }
+                lappend lines {*}[simulation $settings $stop $step $measures]
+            }
+        }
+    }
+
+    # pin capacitance, charge over swing on a 1 ns edge from a settled state,
+    # with the least table load on the outputs as a driver sees it through
+    # a closed switch
+    set ramp 1e-9
+    set t0 1e-9
+    set stop [expr {$t0 + $ramp + 3e-9}]
+    set capacitance_states {}
+    foreach pin [inputs $spec] {
+        set p [string tolower $pin]
+        set others {}
+        foreach candidate [dict get $spec pairs] {
+            if {$candidate ne $pin && $candidate ne [other $spec $pin] && [lsearch [dict get $spec pairs] $candidate] % 2 == 0} {
+                lappend others $candidate
+            }
+        }
+        set index 0
+        set first [expr {[lindex $::loads 0] * 1e-12}]
+        foreach side [expr {[llength $others] ? [list [list [lindex $others 0] 0] [list [lindex $others 0] 1]] : [list {}]}] {
+            set settings [dict merge [quiet $spec] [hold $spec $side $vdd]]
+            foreach output [dict keys [dict get $spec outputs]] {
+                dict set settings [string tolower $output]_c $first
+            }
+            set rising [expr {[lsearch [dict get $spec pairs] $pin] % 2 == 0}]
+            set settings [dict merge $settings [edge $spec $pin $rising $vdd $t0 $ramp]]
+            set measures [list "cap.$pin.$index" "integ i(v$p) from=[num [expr {$t0 - 0.1e-9}]] to=[num $stop]"]
+            lappend lines {*}[simulation $settings $stop 1e-11 $measures]
+            incr index
+        }
+    }
+    foreach output [dict keys [dict get $spec outputs]] {
+        set o [string tolower $output]
+        set settings [dict merge [quiet $spec] [hold $spec [list $control 0] $vdd]]
+        foreach {key value} [list c 0 rs 1 sa 0 sb $vdd st $t0 sr $ramp] {
+            dict set settings ${o}_$key $value
+        }
+        if {$data_pin ne ""} {
+            set settings [dict merge $settings [hold $spec [list $data_pin 0] $vdd]]
+        }
+        set measures [list "cap.$output.0" "integ i(vs$o) from=[num [expr {$t0 - 0.1e-9}]] to=[num $stop]"]
+        lappend lines {*}[simulation $settings $stop 1e-11 $measures]
+    }
+    return $lines
+}
+
+proc deck {cell spec corner} {
+    set lines [list "* characterisation of $cell at [dict get $corner name]"]
+    lappend lines [adi::ngspice::header $corner]
+    lappend lines {*}[circuit $cell $spec $corner]
+    lappend lines ".option method=gear reltol=1e-4 chgtol=1e-16"
+    lappend lines ".control" "set wr_singlescale"
+    lappend lines {*}[plan $cell $spec $corner]
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# run: one ngspice session for one cell at one corner
+proc characterise {cell corner} {
+    global cells
+    if {![dict exists $cells $cell]} {
+        fail "no characterisation view of $cell"
+    }
+    set spec [dict get $cells $cell]
+    set netlist [file join $::root build extracted $cell.spice]
+    if {![file readable $netlist]} {
+        fail "no extracted netlist $netlist; run signoff extract first"
+    }
+    set folder [file join $::root build char [dict get $corner name] $cell]
+    set output [adi::ngspice::run $folder [deck $cell $spec $corner]]
+    return [adi::ngspice::values $output]
+}
+
+# value: one measured figure in ns or pF
+proc value {values key scale} {
+    if {![dict exists $values $key]} {
+        fail "no measured value $key"
+    }
+    return [expr {[dict get $values $key] * $scale}]
+}
+
+proc rows {values kind related output edge} {
+    global slews loads
+    set rows {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            lappend row [value $values s$i.l$j.$kind.$related.$output.$edge 1e9]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc has {values kind related output edge} {
+    return [dict exists $values s0.l0.$kind.$related.$output.$edge]
+}
+
+# assemble: the Liberty view of one cell from its measured values
+proc assemble {cell spec values area} {
+    global loads
+    lassign [dict get $spec enable] control control_n
+    set closed "$control & !$control_n"
+    set pins {}
+    foreach pin [inputs $spec] {
+        set measured {}
+        foreach key [lsort [dict keys $values cap.$pin.*]] {
+            lappend measured [expr {abs([dict get $values $key]) * 1e12 / [dict get $::corner vdd]}]
+        }
+        if {![llength $measured]} {
+            fail "no capacitance measured for $pin"
+        }
+        set low [tcl::mathfunc::min {*}$measured]
+        set high [tcl::mathfunc::max {*}$measured]
+        set entry [dict create name $pin direction input capacitance [expr {($low + $high) / 2.0}]]
+        if {[llength $measured] > 1} {
+            dict set entry range [list $low $high]
+        }
+        lappend pins $entry
+    }
+    dict for {output description} [dict get $spec outputs] {
+        set timing {}
+        if {[dict exists $description data]} {
+            set data [dict get $description data]
+            set tables {}
+            foreach edge {rise fall} {
+                dict set tables cell_$edge [rows $values delay $data $output $edge]
+                dict set tables ${edge}_transition [rows $values slew $data $output $edge]
+            }
+            lappend timing [dict create related $data type combinational sense positive_unate \
+                when $closed tables $tables]
+        }
+        foreach {pin enable_sense disable_sense} [list $control positive_unate negative_unate \
+                $control_n negative_unate positive_unate] {
+            set tables {}
+            foreach edge {rise fall} {
+                if {[has $values enable $pin $output $edge]} {
+                    dict set tables cell_$edge [rows $values enable $pin $output $edge]
+                    dict set tables ${edge}_transition [rows $values enable_slew $control $output $edge]
+                }
+            }
+            lappend timing [dict create related $pin type three_state_enable sense $enable_sense tables $tables]
+            set tables {}
+            foreach edge {rise fall} {
+                if {[has $values disable $pin $output $edge]} {
+                    dict set tables cell_$edge [rows $values disable $pin $output $edge]
+                    dict set tables ${edge}_transition [rows $values disable_slew $control $output $edge]
+                }
+            }
+            lappend timing [dict create related $pin type three_state_disable sense $disable_sense tables $tables]
+        }
+        set capacitance [expr {abs([value $values cap.$output.0 1e12]) / [dict get $::corner vdd]}]
+        lappend pins [dict create name $output direction output capacitance $capacitance \
+            function [dict get $description function] three_state "!$control | $control_n" \
+            max_capacitance [lindex $loads end] timing $timing]
+    }
+    return [dict create name $cell area $area pins $pins]
+}
+
+proc values_file {corner_name cell} {
+    return [file join $::root build char $corner_name $cell values.txt]
+}
+
+# read_values: a cell's measured values as written by a run
+proc read_values {path} {
+    if {![file readable $path]} {
+        fail "no measured values $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set values [dict create]
+    foreach line $lines {
+        if {[llength $line] != 2 || ![adi::finite [lindex $line 1]]} {
+            fail "unparsed line '$line' in $path"
+        }
+        dict set values {*}$line
+    }
+    if {![dict size $values]} {
+        fail "no values in $path"
+    }
+    return $values
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv command corner_name
+    set corners [adi::corners::read [file join $root signoff adi.limits.toml]]
+    set corner [adi::corners::find $corners $corner_name]
+    switch -- $command {
+        run {
+            foreach cell [lrange $argv 2 end] {
+                set values [characterise $cell $corner]
+                set handle [open [values_file $corner_name $cell] w]
+                dict for {key value} $values {
+                    puts $handle "$key $value"
+                }
+                close $handle
+                puts "$cell $corner_name: [dict size $values] values"
+            }
+        }
+        liberty {
+            set library {}
+            foreach cell [lrange $argv 2 end] {
+                set values [read_values [values_file $corner_name $cell]]
+                set probe [adi::probe::layout [file join $root build gds $cell.gds] $cell]
+                lappend library [assemble $cell [dict get $cells $cell] $values [adi::probe::area $probe]]
+            }
+            file mkdir [file join $root build lib]
+            set handle [open [file join $root build lib adi_$corner_name.lib] w]
+            puts -nonewline $handle [adi::liberty::library adi_$corner_name $corner $slews $loads $library \
+                "char/char.tcl from the extracted netlists of signoff extract"]
+            close $handle
+        }
+        default {
+            fail "usage: char.tcl run|liberty CORNER CELL..."
+        }
+    }
+}

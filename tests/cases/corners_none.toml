@@ -1,0 +1,7 @@
+kind = "cells"
+kit = "nokit"
+
+[[spec]]
+name = "row"
+figure = "bench.value"
+max = 1
