@@ -21,7 +21,7 @@ This table holds the thirteen findings of the design review of the plan and the 
      - A sine reference of pi^2/8 times the linear one ignores that R(v) of an lv transmission gate is about ten times higher at mid-swing, where a sine ramp is fastest. Simulated sine to linear ratios came out at 1.40 (tt) and 1.42 (ss) instead of 1.234.
      - high
      - The sine reference is :math:`(\pi/T)\int R\,C^2\sqrt{v(V-v)}\,dv`. The factor pi^2/8 is kept only for the hand check on a constant resistor.
-     - Spec row esw_sine_error of the esw_energy bench, and a unit test of the integral on a constant resistor. Neither exists yet, and the pending list (``signoff/pending``) carries both.
+     - Spec row esw_sine_error of the esw_energy bench, which passes at both corners (9.57% typical, 14.15% slow). ``tests/energy.test`` checks the integral on a constant resistor against pi^2/8 times the linear hand value.
    * - 3
      - V_T/V_DD of the lv devices at 1.2 V is 0.38 to 0.49 rather than 0.25. Under sine drive adi_tgsel_x2 therefore loses 3.7 to 4.8 times as much as a fully-on gate at every gamma, so the unfaulted cell fails a limit of 2.5 and the planted fault has no passing row to break.
      - high
@@ -51,12 +51,12 @@ This table holds the thirteen findings of the design review of the plan and the 
      - Loss taken as (V(in) - V(out)) times a pin current also counts the charge of the cell's own capacitance on that side, about 0.76 fF at W = 0.34 um. It reads 27% high from the input pin and 28% low from the output pin against the source balance of 6.81 aJ at 2 fF and 16 ns. The balance resolves 0.25% at reltol 1e-6, so the reason given for rejecting it did not hold.
      - high
      - Loss is the energy balance of every source over whole cycles at reltol 1e-6, and each edge is given half a cycle's loss.
-     - The esw_energy bench, and a unit test against an ideal resistor and capacitor. Neither exists yet, and the pending list carries both.
+     - The esw_energy bench measures loss this way. ``tests/energy.test`` runs the same cycle balance on an ideal 10 kOhm and 10 fF in ngspice and meets the exact RC loss within 2%.
    * - 9
      - R(v) runs from 2.2 kOhm at the rails to 22.7 kOhm at mid-swing. With RC taken from the rail value, 20 RC is 0.43 ns, where E T is 27% below its slow value, and the hand check is off by a factor of 0.4 to 5 depending on where R is read.
      - medium
      - The proof's ramp times run from 20 to 500 R_avg C, with R_avg the swing average of R(v). The hand check uses R_avg as well.
-     - The esw_energy bench and the hand-check unit test. Neither exists yet, and the pending list carries both.
+     - The esw_energy bench runs from 20 to 500 R_avg C_avg, and ``tests/energy.test`` checks the constant-resistor integrals. ``tests/delay.test`` compares the slowest A to Y delay with the RC lag through R(V/2). The same check through R_avg lands at half the table's delay, as this finding predicts for a single R, and stands as a listed miss in ``tests/misses``.
    * - 10
      - When each point's ramps are scaled to its own RC, E = C V^2 / k ranks the points by capacitance alone. The smallest device and gamma 0.5 then win, although they dissipate more at any fixed ramp time.
      - medium

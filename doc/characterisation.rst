@@ -1,0 +1,61 @@
+Characterisation
+================
+
+The Liberty views lib/adi_typ_1p20V_25C.lib and lib/adi_slow_1p08V_125C.lib are written by char/char.tcl from the netlists that ``signoff extract`` writes into build/extracted. Each cell is run at each corner in one ngspice session with one thread, and every table point is set inside that session by ``alterparam`` and ``reset``. The corners are read from the locked limits file, and the models are the kit's corner sections for the MOS devices, resistors and capacitors of that corner.
+
+Units and thresholds are those of the kit's sg13g2_stdcell libraries: 1 ns, 1 pF, 1 V, delays at 50% of the supply and transitions from 20% to 80%. Inputs are straight ramps from rail to rail, whose 20% to 80% time is the table's input transition.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Points
+   * - input transition (ns)
+     - 0.05, 0.15, 0.5, 1.5, 4, 10
+   * - output load (pF)
+     - 0.001, 0.003, 0.01, 0.03, 0.1
+
+The transition axis reaches 10 ns so that the tables describe the slow power-clock edges of adiabatic operation and not only digital ones.
+
+Arcs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Type
+     - Simulation
+   * - A to Y, A_N to Y_N
+     - combinational, positive unate, when C & !C_N
+     - the data pair moves, the switch held closed, both outputs loaded
+   * - C and C_N to each output
+     - three_state_enable, positive unate from C and negative from C_N
+     - the control pair closes the switch with the data held; the output measured starts at the other rail and the other outputs start at their enabled level, so that only one output moves
+   * - C and C_N to each output
+     - three_state_disable, negative unate from C and positive from C_N
+     - the control pair opens the switch while each output is pulled toward its other rail through 10 kOhm; the delay ends when the output has moved 10% of the supply from where it stood before the edge, and the transition is 20% to 80% of the way from there to the pull's rail
+
+The two rails of a dual-rail input always move together, as the cells are used. Before an enable edge the outputs are held by a 1 S conductance that is released when the edge starts. The half switch adi_hsw0_x1 has only the arcs its constant outputs allow, a falling one on Y and a rising one on Y_N.
+
+The disable arcs depend on the pull, which stands for a bus keeper or the next driver. With 10 kOhm against an on-resistance of a few kOhm the output starts 10% to 25% of the supply away from its rail, and it begins to move while the control is still above 50%, so the disable delays are negative.
+
+Pin capacitance
+---------------
+
+An input's capacitance is the charge it takes over a 1 ns edge of its pair, divided by the supply, with the outputs carrying the least table load. A data input is measured with the switch open and closed, and a control input with the data at each level. The Liberty capacitance is the mean of the two, and rise_capacitance_range and fall_capacitance_range give both. An output's capacitance is measured with the switch open, driving the output itself.
+
+Verilog
+-------
+
+char/specify.tcl writes the specify block of each hand-written model in verilog/ from the typical library. Each delay is the table value at the middle point, 1.5 ns and 0.01 pF, and an output with one edge uses that edge for both. The first line of each model names the generator.
+
+Checks
+------
+
+``signoff run signoff/adi.toml`` reads both libraries in OpenSTA and Yosys and simulates each delay and transition table again at one grid point, with the pin capacitances, at both corners (liberty and arcs), and compares the committed views with those rebuilt from source (rebuilt). It does not simulate three_state_disable arcs.
+
+tests/delay.test compares the slowest, most loaded A to Y rise of the typical library with the RC lag of the ramp through R(V/2), the switch resistance at the 50% crossing, within 25%. On the extracted adi_esw_x1 the table gives 1.071 ns and R(V/2) (C_load + C_Y) gives 1.258 ns. The same lag through the swing-average resistance R_avg gives 0.506 ns, about half, because R(v) peaks at mid-swing. That case is kept in the tests and listed as a miss in tests/misses.

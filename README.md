@@ -11,7 +11,17 @@ Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit'
 | adi_esw_x1 | 4 | electroid switch, Y = A and Y_N = A_N while C = 1, else both float | 4.32 by 7.56 |
 | adi_hsw0_x1 | 2 | half switch to logic 0, Y to VSS and Y_N to VDD while C = 1 | 3.84 by 7.56 |
 
-The template, the band plan and the placement procedures are described in doc/template.rst. The cells and views still to be built are listed in signoff/pending.
+Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The reference manual is in doc/.
+
+| Page | Covers |
+|---|---|
+| doc/template.rst | the template, band plan, sizing record and placement procedures |
+| doc/cells.rst | the cell list of the library, drawn and planned |
+| doc/characterisation.rst | how the Liberty views and specify blocks are made |
+| doc/energy.rst | the switch energy model and its proof on adi_esw_x1 |
+| doc/design_review.rst | the findings of the review of the plan and what covers each |
+
+The cells, views, benches and faults still to be built are listed in signoff/pending.
 
 ## Set-up
 
@@ -20,13 +30,14 @@ make
 make test
 ```
 
-`make` draws every cell and writes its GDS, LEF and Magic view into build/. `make views` copies the rebuilt LEF files over the committed ones in lef/. `make test` draws the cells, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`.
+`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Magic with the kit's ihp-sg13g2.magicrc | layout from the layout sources, GDS and LEF |
+| ngspice with the kit's compiled models | characterisation and the energy bench |
 | KLayout's Python module, named by PYTHON_EXE | layout measurements in the tests |
 | tclsh with tcllib (tcltest, json) | the `adi` package and the tests |
 | `signoff` | the project's sign-off |
@@ -37,11 +48,14 @@ The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of 
 
 | Folder | Holds |
 |---|---|
-| tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe |
+| tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe, corners, ngspice sessions, energy references, Liberty reader and writer |
+| char/ | the characteriser and the specify generator |
+| benches/ | the sign-off benches |
 | layout/ | one layout source a cell |
 | cdl/ | one hand-written schematic a cell |
 | lef/ | committed LEF views and the DoubleCoreSite |
-| verilog/ | functional models |
+| lib/ | committed Liberty views |
+| verilog/ | functional models with generated specify blocks |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | the reference manual and the design review table |
 | tests/ | tcltest files, cases/ and fixtures/ |
