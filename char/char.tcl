@@ -27,8 +27,8 @@ proc circuit {cell spec corner} {
     }
     foreach pin [dict keys [dict get $spec outputs]] {
         set p [string tolower $pin]
-        lappend lines ".param ${p}_c=1f ${p}_g=0 ${p}_u=0 ${p}_rel=0 ${p}_rd=1e12 ${p}_w=0"
-        lappend lines ".param ${p}_rs=1e12 ${p}_sa=0 ${p}_sb=0 ${p}_st=1n ${p}_sr=1n"
+        lappend lines ".param ${p}_c=1f ${p}_g=0 ${p}_u=0 ${p}_rel=0 ${p}_rd=1e15 ${p}_w=0"
+        lappend lines ".param ${p}_rs=1e15 ${p}_sa=0 ${p}_sb=0 ${p}_st=1n ${p}_sr=1n"
         lappend lines "c$p $p 0 {${p}_c}"
         lappend lines "b$p $p 0 i={${p}_g}*(v($p)-{${p}_u})*(time < {${p}_rel} ? 1 : 0)"
         lappend lines "rd$p $p ${p}_dis {${p}_rd}" "vd$p ${p}_dis 0 {${p}_w}"
@@ -53,12 +53,18 @@ proc other {spec pin} {
 
 # one transient: settings as a dict of parameter values, measures as
 # ngspice meas lines whose results are echoed under their key
-proc simulation {settings stop step measures} {
+proc settle {settings} {
     set lines {}
     dict for {name value} $settings {
         lappend lines "alterparam [string tolower $name]=[num $value]"
     }
-    lappend lines "reset" "tran [num $step] [num $stop] 0 [num $step]"
+    lappend lines "reset"
+    return $lines
+}
+
+proc simulation {settings stop step measures} {
+    set lines [settle $settings]
+    lappend lines "tran [num $step] [num $stop] 0 [num $step]"
     foreach {key line} $measures {
         if {$key eq "-"} {
             lappend lines $line
@@ -95,7 +101,7 @@ proc quiet {spec} {
     set settings {}
     foreach pin [dict keys [dict get $spec outputs]] {
         set p [string tolower $pin]
-        foreach {key value} {c 0 g 0 u 0 rel 0 rd 1e12 w 0 rs 1e12 sa 0 sb 0} {
+        foreach {key value} {c 0 g 0 u 0 rel 0 rd 1e15 w 0 rs 1e15 sa 0 sb 0} {
             dict set settings ${p}_$key $value
         }
     }
@@ -290,7 +296,49 @@ proc plan {cell spec corner} {
         set measures [list "cap.$output.0" "integ i(vs$o) from=[num [expr {$t0 - 0.1e-9}]] to=[num $stop]"]
         lappend lines {*}[simulation $settings $stop 1e-11 $measures]
     }
+
+    # static power of all sources, supply and inputs, in every legal state
+    set terms [list "v(vdd)*i(vvdd)"]
+    foreach pin [inputs $spec] {
+        set p [string tolower $pin]
+        lappend terms "v($p)*i(v$p)"
+    }
+    foreach state [states $spec] {
+        set settings [dict merge [quiet $spec] [hold $spec $state $vdd]]
+        lappend lines {*}[settle $settings] "op" "let p_static = -([join $terms +])" \
+            "echo adi leak.[state_name $state] = \$&p_static" "destroy all"
+    }
     return $lines
+}
+
+# states: every level of the true pin of each input pair
+proc states {spec} {
+    set states [list {}]
+    foreach {pin complement} [dict get $spec pairs] {
+        set next {}
+        foreach state $states {
+            lappend next [dict merge $state [list $pin 0]] [dict merge $state [list $pin 1]]
+        }
+        set states $next
+    }
+    return $states
+}
+
+proc state_name {state} {
+    set name ""
+    dict for {pin level} $state {
+        append name $pin$level
+    }
+    return $name
+}
+
+proc condition {spec state} {
+    set terms {}
+    dict for {pin level} $state {
+        set complement [other $spec $pin]
+        lappend terms [expr {$level ? "$pin & !$complement" : "!$pin & $complement"}]
+    }
+    return [join $terms " & "]
 }
 
 proc deck {cell spec corner} {
@@ -403,7 +451,11 @@ proc assemble {cell spec values area} {
             function [dict get $description function] three_state "!$control | $control_n" \
             max_capacitance [lindex $loads end] timing $timing]
     }
-    return [dict create name $cell area $area pins $pins]
+    set leakage {}
+    foreach state [states $spec] {
+        lappend leakage [condition $spec $state] [expr {[value $values leak.[state_name $state] 1e12]}]
+    }
+    return [dict create name $cell area $area pins $pins leakage $leakage]
 }
 
 proc values_file {corner_name cell} {

@@ -48,6 +48,11 @@ Pin capacitance
 
 An input's capacitance is the charge it takes over a 1 ns edge of its pair, divided by the supply, with the outputs carrying the least table load. A data input is measured with the switch open and closed, and a control input with the data at each level. The Liberty capacitance is the mean of the two, and rise_capacitance_range and fall_capacitance_range give both. An output's capacitance is measured with the switch open, driving the output itself.
 
+Leakage and power
+-----------------
+
+Each legal state of the inputs gets a leakage_power entry, the static power delivered by the supply and the input sources together at its operating point, and cell_leakage_power is their mean. No internal_power tables are written. A dual-rail edge moves both rails of a pass cell at once, and the supply energy of the edge is junction charge on the well and substrate that the next edge returns. The dissipation that matters comes from the power-clock pins and is measured by the energy bench (doc/energy.rst).
+
 Verilog
 -------
 

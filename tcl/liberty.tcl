@@ -86,6 +86,13 @@ proc adi::liberty::library {name corner slews loads cells generator} {
 proc adi::liberty::cell {cell template slews loads} {
     set lines [list "  cell ([dict get $cell name]) \{"]
     lappend lines "    area : [number [dict get $cell area]];"
+    if {[dict exists $cell leakage]} {
+        set powers [dict values [dict get $cell leakage]]
+        lappend lines "    cell_leakage_power : [number [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]];"
+        dict for {when power} [dict get $cell leakage] {
+            lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : [number $power];" "    \}"
+        }
+    }
     foreach pin [dict get $cell pins] {
         set name [dict get $pin name]
         lappend lines "    pin ($name) \{"

@@ -117,6 +117,14 @@ test parse-char-incomplete {a table point that was never measured fails} {
     error_of {assemble adi_esw_x1 [dict get $cells adi_esw_x1] [dict remove $values s3.l2.delay.A.Y.fall] 32.6592}
 } {adi: char: no measured value s3.l2.delay.A.Y.fall}
 
+# leakage states and their conditions
+test parse-states {each true pin of a pair at each level} {
+    lmap state [states [dict get $cells adi_esw_x1]] {state_name $state}
+} {A0C0 A0C1 A1C0 A1C1}
+test parse-condition {a state as a Liberty condition on both rails} {
+    condition [dict get $cells adi_esw_x1] {A 1 C 0}
+} {A & !A_N & !C & C_N}
+
 # the specify delay is the table's middle point
 test parse-specify-middle {the middle of a 6 by 5 table} {
     middle {{1 2 3 4 5} {6 7 8 9 10} {11 12 13 14 15} {16 17 18 19 20} {21 22 23 24 25} {26 27 28 29 30}}
