@@ -1,7 +1,7 @@
 TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = adi_esw_x1 adi_hsw0_x1
+CELLS = adi_esw_x1 adi_hsw0_x1 adi_flatch_x1
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
 

@@ -1,6 +1,7 @@
 # characterisation view of each cell: ports in schematic order, the
-# dual-rail input pairs, the outputs with their function, the pass arcs
-# and the enable pair
+# dual-rail input pairs, the outputs with their function and data, and the
+# enable pair; a holder has no arcs, a state in which it floats and the
+# state its outputs start from
 set cells {
     adi_esw_x1 {
         ports {A A_N C C_N Y Y_N VDD VSS}
@@ -9,6 +10,16 @@ set cells {
         outputs {
             Y {function A data A}
             Y_N {function A_N data A_N}
+        }
+    }
+    adi_flatch_x1 {
+        ports {D1 D1_N D2 D2_N Y Y_N VDD VSS}
+        pairs {D1 D1_N D2 D2_N}
+        holder {D1 1}
+        start {Y 0 Y_N 1}
+        outputs {
+            Y {}
+            Y_N {}
         }
     }
     adi_hsw0_x1 {

@@ -140,8 +140,17 @@ proc crossing {pin rising} {
 
 # the sweep of one cell at one corner
 proc plan {cell spec corner} {
-    global slews loads disable_pull disable_share
     set vdd [dict get $corner vdd]
+    set lines {}
+    if {![dict exists $spec holder]} {
+        set lines [timing_plan $spec $vdd]
+    }
+    return [concat $lines [static_plan $spec $vdd]]
+}
+
+# the delay, transition and disable sweeps of a switch
+proc timing_plan {spec vdd} {
+    global slews loads disable_pull disable_share
     set half [num [expr {$vdd / 2.0}]]
     set low [num [expr {0.2 * $vdd}]]
     set high [num [expr {0.8 * $vdd}]]
@@ -255,6 +264,13 @@ proc plan {cell spec corner} {
         }
     }
 
+    return $lines
+}
+
+# pin capacitances and static power
+proc static_plan {spec vdd} {
+    set lines {}
+
     # pin capacitance, charge over swing on a 1 ns edge from a settled state,
     # with the least table load on the outputs as a driver sees it through
     # a closed switch
@@ -284,14 +300,21 @@ proc plan {cell spec corner} {
             incr index
         }
     }
+    if {[dict exists $spec holder]} {
+        set open [dict get $spec holder]
+    } else {
+        set open [list [lindex [dict get $spec enable] 0] 0]
+    }
     foreach output [dict keys [dict get $spec outputs]] {
         set o [string tolower $output]
-        set settings [dict merge [quiet $spec] [hold $spec [list $control 0] $vdd]]
+        set settings [dict merge [quiet $spec] [hold $spec $open $vdd]]
         foreach {key value} [list c 0 rs 1 sa 0 sb $vdd st $t0 sr $ramp] {
             dict set settings ${o}_$key $value
         }
-        if {$data_pin ne ""} {
-            set settings [dict merge $settings [hold $spec [list $data_pin 0] $vdd]]
+        foreach {pin description} [dict get $spec outputs] {
+            if {[dict exists $description data]} {
+                set settings [dict merge $settings [hold $spec [list [dict get $description data] 0] $vdd]]
+            }
         }
         set measures [list "cap.$output.0" "integ i(vs$o) from=[num [expr {$t0 - 0.1e-9}]] to=[num $stop]"]
         lappend lines {*}[simulation $settings $stop 1e-11 $measures]
@@ -345,6 +368,13 @@ proc deck {cell spec corner} {
     set lines [list "* characterisation of $cell at [dict get $corner name]"]
     lappend lines [adi::ngspice::header $corner]
     lappend lines {*}[circuit $cell $spec $corner]
+    if {[dict exists $spec start]} {
+        set nodes {}
+        dict for {pin level} [dict get $spec start] {
+            lappend nodes "v([string tolower $pin])=[expr {$level ? [dict get $corner vdd] : 0}]"
+        }
+        lappend lines ".nodeset [join $nodes]"
+    }
     lappend lines ".option method=gear reltol=1e-4 chgtol=1e-16"
     lappend lines ".control" "set wr_singlescale"
     lappend lines {*}[plan $cell $spec $corner]
@@ -396,8 +426,6 @@ proc has {values kind related output edge} {
 # assemble: the Liberty view of one cell from its measured values
 proc assemble {cell spec values area} {
     global loads
-    lassign [dict get $spec enable] control control_n
-    set closed "$control & !$control_n"
     set pins {}
     foreach pin [inputs $spec] {
         set measured {}
@@ -415,6 +443,15 @@ proc assemble {cell spec values area} {
         }
         lappend pins $entry
     }
+    if {[dict exists $spec holder]} {
+        foreach output [dict keys [dict get $spec outputs]] {
+            set capacitance [expr {abs([value $values cap.$output.0 1e12]) / [dict get $::corner vdd]}]
+            lappend pins [dict create name $output direction inout capacitance $capacitance driver_type bus_hold]
+        }
+        return [dict create name $cell area $area pins $pins leakage [leakage $spec $values]]
+    }
+    lassign [dict get $spec enable] control control_n
+    set closed "$control & !$control_n"
     dict for {output description} [dict get $spec outputs] {
         set timing {}
         if {[dict exists $description data]} {
@@ -451,11 +488,15 @@ proc assemble {cell spec values area} {
             function [dict get $description function] three_state "!$control | $control_n" \
             max_capacitance [lindex $loads end] timing $timing]
     }
+    return [dict create name $cell area $area pins $pins leakage [leakage $spec $values]]
+}
+
+proc leakage {spec values} {
     set leakage {}
     foreach state [states $spec] {
-        lappend leakage [condition $spec $state] [expr {[value $values leak.[state_name $state] 1e12]}]
+        lappend leakage [condition $spec $state] [value $values leak.[state_name $state] 1e12]
     }
-    return [dict create name $cell area $area pins $pins leakage $leakage]
+    return $leakage
 }
 
 proc values_file {corner_name cell} {

@@ -25,7 +25,7 @@ Every logic signal X is a pair of wires X and X_N. A switch is closed while its 
      - 8
      - floating latch on Y and Y_N, holds while D1 = 0 and D2 = 0, floats while either is 1
      - D1 D1_N D2 D2_N Y Y_N VDD VSS
-     - not drawn
+     - drawn
    * - adi_sr6_x1
      - 16 and a reset
      - one stage of the six-phase chain

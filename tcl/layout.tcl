@@ -256,7 +256,23 @@ proc adi::via {x y} {
     paint_box via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
-# route: a straight wire; metal2 runs vertical on x, metal1 horizontal on y
+# via2: a Via2 with the pads that Mn.c1 asks for, metal3 running sideways
+proc adi::via2 {x y} {
+    paint_box metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+    paint_box metal3 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+    paint_box via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# stack: Via1 and Via2 on one spot, the metal2 between them carried to y
+# reach, because the pads alone miss Mn.d
+proc adi::stack {x y reach} {
+    via $x $y
+    via2 $x $y
+    route metal2 $x [expr {min($y - 0.145, $reach)}] [expr {max($y + 0.145, $reach)}]
+}
+
+# route: a straight wire; metal2 runs vertical on x, metal1 and metal3
+# horizontal on y
 proc adi::route {layer at from to {width ""}} {
     if {$layer eq "metal2"} {
         if {$width eq ""} {
@@ -264,14 +280,14 @@ proc adi::route {layer at from to {width ""}} {
         }
         set w [expr {$width / 2.0}]
         paint_box metal2 [expr {$at - $w}] $from [expr {$at + $w}] $to
-    } elseif {$layer eq "metal1"} {
+    } elseif {$layer in {metal1 metal3}} {
         if {$width eq ""} {
-            set width 0.21
+            set width [expr {$layer eq "metal1" ? 0.21 : 0.20}]
         }
         set w [expr {$width / 2.0}]
-        paint_box metal1 $from [expr {$at - $w}] $to [expr {$at + $w}]
+        paint_box $layer $from [expr {$at - $w}] $to [expr {$at + $w}]
     } else {
-        fail "route: layer $layer is neither metal1 nor metal2"
+        fail "route: layer $layer is not metal1, metal2 or metal3"
     }
 }
 

@@ -104,6 +104,9 @@ proc adi::liberty::cell {cell template slews loads} {
                 lappend lines "      ${edge}_capacitance_range ([number $low], [number $high]);"
             }
         }
+        if {[dict exists $pin driver_type]} {
+            lappend lines "      driver_type : [dict get $pin driver_type];"
+        }
         foreach key {function three_state} {
             if {[dict exists $pin $key]} {
                 lappend lines "      $key : \"[dict get $pin $key]\";"

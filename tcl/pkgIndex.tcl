@@ -5,5 +5,6 @@ package ifneeded adi 0.1 [list apply {{dir} {
     source [file join $dir ngspice.tcl]
     source [file join $dir liberty.tcl]
     source [file join $dir energy.tcl]
+    source [file join $dir judge.tcl]
     package provide adi 0.1
 }} $dir]

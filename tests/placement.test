@@ -2,10 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-# cells as built from their layout sources, with their device counts
-set cells {adi_esw_x1 4 adi_hsw0_x1 2}
-
-foreach {cell devices} $cells {
+foreach cell [library_cells] {
+    set devices [schematic_devices $cell]
     set gds [file join $root build gds $cell.gds]
     set probe [adi::probe::layout $gds $cell]
 

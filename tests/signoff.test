@@ -57,7 +57,7 @@ test signoff-run {the whole run ends with SIGNOFF PASS or SIGNOFF OPEN} {
 
 # area against the outline, width times 7.56
 set figures [figures [file join $root build signoff adi report.json]]
-foreach cell {adi_esw_x1 adi_hsw0_x1} {
+foreach cell [library_cells] {
     test signoff-area-$cell "$cell area equals its outline" {
         set probe [adi::probe::layout [file join $root build gds $cell.gds] $cell]
         lassign [dict get $probe outline] x0 y0 x1 y1

@@ -10,6 +10,7 @@ Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit'
 |---|---|---|---|
 | adi_esw_x1 | 4 | electroid switch, Y = A and Y_N = A_N while C = 1, else both float | 4.32 by 7.56 |
 | adi_hsw0_x1 | 2 | half switch to logic 0, Y to VSS and Y_N to VDD while C = 1 | 3.84 by 7.56 |
+| adi_flatch_x1 | 8 | floating latch on Y and Y_N, held while D1 = 0 and D2 = 0 | 5.28 by 7.56 |
 
 Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The reference manual is in doc/.
 
