@@ -85,10 +85,10 @@ test parse-corner-unknown {a corner that is not there fails} {
 } {adi: corners: no corner nokit_corner}
 
 # liberty
-test parse-liberty {the committed typical library is read} {
+test parse-liberty {the committed typical library is read, every cell of the library in it} {
     set library [adi::liberty::read [file join $root lib adi_typ_1p20V_25C.lib]]
-    lmap cell [adi::liberty::children $library cell] {dict get $cell name}
-} {adi_esw_x1 adi_hsw0_x1}
+    lsort [lmap cell [adi::liberty::children $library cell] {dict get $cell name}]
+} [lsort [library_cells]]
 test parse-liberty-truncated {a library cut off inside a group fails} {
     error_of {adi::liberty::read [file join $cases truncated.lib]}
 } "adi: liberty: unterminated group timing ()"
