@@ -1,7 +1,7 @@
 TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = adi_esw_x1 adi_hsw0_x1 adi_flatch_x1
+CELLS = adi_esw_x1 adi_hsw0_x1 adi_flatch_x1 adi_sr6_x1
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
 
@@ -12,7 +12,7 @@ MODELS = $(CELLS:%=build/verilog/%.v)
 PLACEMENT = tcl/record.tcl tcl/layout.tcl tcl/build.tcl
 CHARACTERISER = char/char.tcl char/cells.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/liberty.tcl
 
-.PHONY: all cells char views signoff test clean
+.PHONY: all cells char views signoff datasheets test clean
 
 all: cells char
 
@@ -27,6 +27,9 @@ build/gds/%.gds: layout/%.tcl $(PLACEMENT)
 	cd build && ADI_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/build.tcl \
 		</dev/null >log/$*.magic.log 2>&1
 	@test -f $@ || { grep -i 'error\|adi:' build/log/$*.magic.log; echo "no layout for $*"; exit 1; }
+
+# a stage is assembled from the selector, the latch and the half switch
+build/gds/adi_sr6_x1.gds: layout/adi_tgsel_x2.tcl layout/adi_flatch_x1.tcl layout/adi_hsw0_x1.tcl
 
 # one extraction for all cells, because signoff extract empties its work folder
 build/extracted/.done: $(GDS) $(CELLS:%=cdl/%.cdl) signoff/adi.toml
@@ -52,6 +55,10 @@ views: cells char
 
 signoff: cells char
 	signoff run signoff/adi.toml
+
+# datasheets read the figures of the last signoff run
+datasheets:
+	$(TCLSH) char/datasheet.tcl build/signoff/adi/spec doc/cells $(CELLS)
 
 test: cells char
 	$(TCLSH) tests/all.tcl

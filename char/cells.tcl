@@ -1,7 +1,8 @@
 # characterisation view of each cell: ports in schematic order, the
 # dual-rail input pairs, the outputs with their function and data, and the
 # enable pair; a holder has no arcs, a state in which it floats and the
-# state its outputs start from
+# state its outputs start from; leakage lists the states whose static power
+# is written, where not every state is
 set cells {
     adi_esw_x1 {
         ports {A A_N C C_N Y Y_N VDD VSS}
@@ -20,6 +21,17 @@ set cells {
         outputs {
             Y {}
             Y_N {}
+        }
+    }
+    adi_sr6_x1 {
+        ports {PHA PHA_N PHB PHB_N P1 P1_N P3 P3_N N1 N1_N N3 N3_N L2 L2_N R2 R2_N S S_N RST RST_N VDD VSS}
+        pairs {PHA PHA_N PHB PHB_N P1 P1_N P3 P3_N N1 N1_N N3 N3_N L2 L2_N R2 R2_N RST RST_N}
+        holder {L2 1}
+        start {S 0 S_N 1}
+        leakage {{} {RST 1}}
+        outputs {
+            S {}
+            S_N {}
         }
     }
     adi_hsw0_x1 {

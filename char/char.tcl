@@ -39,7 +39,8 @@ proc circuit {cell spec corner} {
 }
 
 proc inputs {spec} {
-    return [lrange [dict get $spec ports] 0 end-[expr {[dict size [dict get $spec outputs]] + 2}]]
+    set outputs [dict keys [dict get $spec outputs]]
+    return [lmap pin [dict get $spec ports] {expr {$pin in [list {*}$outputs VDD VSS] ? [continue] : $pin}}]
 }
 
 proc other {spec pin} {
@@ -97,8 +98,16 @@ proc hold {spec state vdd} {
     return $settings
 }
 
+# quiet: every input pair at rest, true pin low, and the outputs unloaded
 proc quiet {spec} {
     set settings {}
+    foreach {pin complement} [dict get $spec pairs] {
+        foreach {p level} [list $pin 0 $complement [dict get $::corner vdd]] {
+            set p [string tolower $p]
+            dict set settings ${p}_a $level
+            dict set settings ${p}_b $level
+        }
+    }
     foreach pin [dict keys [dict get $spec outputs]] {
         set p [string tolower $pin]
         foreach {key value} {c 0 g 0 u 0 rel 0 rd 1e15 w 0 rs 1e15 sa 0 sb 0} {
@@ -326,7 +335,7 @@ proc static_plan {spec vdd} {
         set p [string tolower $pin]
         lappend terms "v($p)*i(v$p)"
     }
-    foreach state [states $spec] {
+    foreach state [leakage_states $spec] {
         set settings [dict merge [quiet $spec] [hold $spec $state $vdd]]
         lappend lines {*}[settle $settings] "op" "let p_static = -([join $terms +])" \
             "echo adi leak.[state_name $state] = \$&p_static" "destroy all"
@@ -491,9 +500,25 @@ proc assemble {cell spec values area} {
     return [dict create name $cell area $area pins $pins leakage [leakage $spec $values]]
 }
 
+# leakage_states: the listed states with every pin not named at 0, or all
+proc leakage_states {spec} {
+    if {![dict exists $spec leakage]} {
+        return [states $spec]
+    }
+    set result {}
+    foreach listed [dict get $spec leakage] {
+        set state {}
+        foreach {pin complement} [dict get $spec pairs] {
+            dict set state $pin [expr {[dict exists $listed $pin] ? [dict get $listed $pin] : 0}]
+        }
+        lappend result $state
+    }
+    return $result
+}
+
 proc leakage {spec values} {
     set leakage {}
-    foreach state [states $spec] {
+    foreach state [leakage_states $spec] {
         lappend leakage [condition $spec $state] [value $values leak.[state_name $state] 1e12]
     }
     return $leakage

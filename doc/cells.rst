@@ -27,10 +27,10 @@ Every logic signal X is a pair of wires X and X_N. A switch is closed while its 
      - D1 D1_N D2 D2_N Y Y_N VDD VSS
      - drawn
    * - adi_sr6_x1
-     - 16 and a reset
+     - 18
      - one stage of the six-phase chain
-     - PHA PHA_N PHB PHB_N P1 P1_N P3 P3_N N1 N1_N N3 N3_N L2 L2_N R2 R2_N S S_N VDD VSS, and the reset
-     - not drawn
+     - PHA PHA_N PHB PHB_N P1 P1_N P3 P3_N N1 N1_N N3 N3_N L2 L2_N R2 R2_N S S_N RST RST_N VDD VSS
+     - drawn
    * - adi_tff_x1
      - 48
      - reversible dual-rail toggle flip-flop, a quadrature divide-by-two
@@ -50,7 +50,7 @@ Every logic signal X is a pair of wires X and X_N. A switch is closed while its 
      - 4
      - single-edge selector
      - PH PH_N CN CN_N CP CP_N Y Y_N VDD VSS
-     - not drawn
+     - drawn as a part of adi_sr6_x1, no views of its own
    * - adi_and2s_x1
      - 8
      - series pair, M = A while C1 and Y = M while C2
@@ -65,7 +65,9 @@ Every logic signal X is a pair of wires X and X_N. A switch is closed while its 
 Six-phase chain
 ---------------
 
-Two rules hold for the chain stage and its line, and its bench is to show both. Neither has been simulated yet.
+adi_sr6_x1 is assembled from two adi_tgsel_x2 selectors (the rising switch on PHA and the falling switch on PHB), an adi_flatch_x1 released by L2 and R2, and an adi_hsw0_x1 on RST as the reset, abutted in one row. S is carried across the four parts on Metal3 at y = 1.20 um and S_N at y = 5.20 um. Each stage is 17.76 um wide.
+
+Two rules hold for the chain stage and its line, and the sr6_chain bench shows both.
 
 A latch that powers up at 1 is never cleared by the chain itself, and its pulse would drive the neighbouring stages against their latches. adi_sr6_x1 therefore carries a half switch to logic 0 on S and S_N, driven by a reset that is on while VDD rises and stays on until the phases run. One run of the chain bench starts from every latch at 1.
 

@@ -31,17 +31,17 @@ This table holds the thirteen findings of the design review of the plan and the 
      - In a ring whose neighbours are all idle, P1 stays at 0 and P3_N at VDD, so no switch closes and every latch keeps its stage at 0. A line started only at its head stalls at its tail, because its last stages never receive s(i+1) to s(i+3).
      - high
      - The chain is a line. The bench or a trigger drives its head and tail ports, and the block brings them out as block ports.
-     - The sr6_chain bench and the block_waves bench. Neither exists yet, and the pending list carries both.
+     - The sr6_chain bench drives a line of eight stages from head and tail ports and passes sr6_pulse_order at both corners. The block_waves bench does not exist yet, and the pending list carries it.
    * - 5
      - If both rails share the nFET gate P1 and the pFET gate P3_N, the pFET on the S_N rail closes near -120 degrees with about 0.8 V across it and ties the latch to PHA_N. The nFET of the falling switch on S_N also closes while the rising switch still conducts. The Y_N rail of adi_tgsel_x2 fails in the same way.
      - high
      - The complement rail is driven by the mirrored controls. adi_sr6_x1 gains P1_N, P3, N1_N and N3 and has 20 ports, and adi_tgsel_x2 gains CN_N and CP.
-     - The sr6_chain bench, for pulse order and energy, and the tgsel_energy bench. Neither exists yet, and the pending list carries both.
+     - adi_sr6_x1 takes the mirrored controls through its two adi_tgsel_x2 selectors, and the sr6_chain bench shows S and S_N in order at both corners. The tgsel_energy bench does not exist yet, and the pending list carries it.
    * - 6
      - A floating latch with one release input, on a line whose rise and fall are 240 degrees apart, is released for one edge and holds the line against the other. Current then flows from VDD into the power-clock. A second latch on the same line would fight the first edge.
      - high
      - adi_flatch_x1 has two release inputs, D1 and D2, in series in both the footer and the header, which makes eight FETs.
-     - The flatch_hold bench, with release_ok for each input, and the block_waves bench. Neither exists yet, and the pending list carries both.
+     - The flatch_hold bench passes flatch_hold and flatch_release at both corners; with neither input released the same edge costs 3 to 7 times the loss, which the bench prints as held_ratio. The block_waves bench does not exist yet, and the pending list carries it.
    * - 7
      - On sine edges of 180 degrees, the four edges of ``\00/11\00/11`` use up the 720 degrees of a twelve-stage revolution and leave no flat part. No mapping from characters to slots was given, and ``000/111\00000`` has 13 characters.
      - high
@@ -80,10 +80,10 @@ This table holds the thirteen findings of the design review of the plan and the 
    * - 14
      - The six-phase chain has no reset. A latch that powers up at 1 is never cleared, and its pulse drives the neighbouring stages against their latches although nothing was launched.
      - high
-     - adi_sr6_x1 gets a half switch to logic 0 on S and S_N. It is driven by a reset that is on while VDD rises and stays on until the phases run. The rule stands in the cell list (Six-phase chain).
-     - One run of the sr6_chain bench that starts from latches at 1. The case has not been simulated, the cell and the bench do not exist yet, and the pending list carries the case.
+     - adi_sr6_x1 has a half switch to logic 0 on S and S_N, driven by RST, which is on while VDD rises and until the phases run.
+     - The sr6_chain bench starts two runs from every latch at 1. Without the reset the idle chain pulses with no launch, and with it the chain stays idle and then pulses in order, at both corners.
    * - 15
      - A pulse launched at the head ports in every six-step cycle shorts two phases through S. The next pulse turns on the pFET of the rising switch while S is still at 1 and PHA falls, and the pFET of the falling switch is still on from PHB at 1. Launches 12 steps apart do not have this fault.
      - high
-     - Launches at the head ports are at least 12 steps apart. The rule stands in the cell list (Six-phase chain).
-     - The sr6_chain bench launches two pulses 12 steps apart. The case has not been simulated, the bench does not exist yet, and the pending list carries the case.
+     - Launches at the head ports are at least 12 steps apart, as the cell list (Six-phase chain) states.
+     - The sr6_chain bench launches two pulses 12 steps apart and passes. A launch in every cycle keeps the pulses in order but costs 12 to 37 times the loss per pulse, which shows the short the case describes.

@@ -95,8 +95,12 @@ Layout sources (layout/CELL.tcl) hold the cell's record and the calls below and 
      - a straight Metal1 (horizontal) or Metal2 (vertical) wire
    * - ``adi::via x y``
      - a Via1 with the pads that V1.c1 and M2.c1 ask for
+   * - ``adi::via2``, ``adi::stack``
+     - a Via2, and a Via1 under a Via2 with the Metal2 between them carried far enough for Mn.d
    * - ``adi::pin``, ``adi::rails``, ``adi::ports``
      - labelled ports, the supply ports on the rails, and the port order of the schematic
+   * - ``adi::assembly``, ``adi::place``, ``adi::promote``, ``adi::at``
+     - a cell made of abutted library cells: its outline, an instance drawn from the part's own layout source, a part's pin made a port, and where a part's pin lies
 
 The generator draws the heads of a multi-finger device 0.21 um apart on its 0.51 um contact pitch. The GatPoly bar spans all heads from 0.07 um off the diffusion, so the only GatPoly gap left between fingers is the 0.38 um between the gate stems. Signal pins are on Metal2 tracks at x = 0.24 + 0.48k. The contact pitch of 0.51 um does not match the track pitch, so a column 0.03 um off its track is drawn wide enough to cover the track.
 
@@ -129,5 +133,7 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 29.03
      - 1.40
      - none in reach
+
+Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes and in adi_sr6_x1 for S and S_N, and the LEF covers it as an obstruction.
 
 The rails measure 0.44 um at all three row lines in both cells. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 uses the lower half alone, with Y and Y_N stacked on one track.

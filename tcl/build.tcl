@@ -9,6 +9,7 @@ if {[catch {source [file join $root layout $cell.tcl]} message]} {
     puts stderr "adi: $message"
     quit -noprompt
 }
+load $cell
 select top cell
 file mkdir [file join $out gds] [file join $out lef] [file join $out mag]
 gds write [file join $out gds $cell.gds]

@@ -23,6 +23,8 @@ namespace eval adi {
     variable head_rise {0.14 0.30}
 
     variable cell ""
+    variable pins
+    array set pins {}
     variable fitted {}
     variable width 0
     variable devices
@@ -341,6 +343,9 @@ proc adi::strap {name index rail} {
 
 # pin: a labelled port over a rectangle of metal1 or metal2
 proc adi::pin {name layer x0 y0 x1 y1 direction {use signal}} {
+    variable cell
+    variable pins
+    dict set pins($cell) $name [list $layer $x0 $y0 $x1 $y1 $direction]
     paint_box $layer $x0 $y0 $x1 $y1
     box values $x0 $y0 $x1 $y1
     label $name FreeSans 0.1 0 0 0 c $layer
@@ -381,4 +386,65 @@ proc adi::ports {names} {
         }
         incr index
     }
+}
+
+# assembly: a cell made of placed cells, with its outline and LEF properties
+proc adi::assembly {name width} {
+    variable site
+    variable height
+    variable cell
+    if {abs($width / $site - round($width / $site)) > 1e-6} {
+        fail "assembly: width $width um is not a multiple of the $site um site"
+    }
+    set cell $name
+    set adi::width $width
+    load $name -silent
+    select top cell
+    catch {delete}
+    snap internal
+    property FIXED_BBOX [list 0 0 $width $height]
+    property LEFclass CORE
+    property LEFsite DoubleCoreSite
+    property LEFsymmetry "X Y"
+}
+
+# place: an instance of a library cell with its origin at x, the cell drawn
+# first from its own layout source where this session has not drawn it
+proc adi::place {child name x} {
+    variable cell
+    variable pins
+    set parent $cell
+    set width $adi::width
+    if {![::info exists pins($child)]} {
+        uplevel #0 [list source [file join $::root layout $child.tcl]]
+        set cell $parent
+        set adi::width $width
+    }
+    load $parent
+    box values $x 0 $x 0
+    getcell $child child 0 0 parent $x 0
+    select clear
+    identify $name
+    dict set pins($parent) @$name [list $child $x]
+}
+
+# promote: a pin of a placed cell becomes a port of the assembly
+proc adi::promote {instance pin port direction} {
+    variable cell
+    variable pins
+    lassign [dict get $pins($cell) @$instance] child x
+    if {![dict exists $pins($child) $pin]} {
+        fail "promote: $child has no pin $pin"
+    }
+    lassign [dict get $pins($child) $pin] layer x0 y0 x1 y1
+    pin $port $layer [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1 $direction
+}
+
+# at: where a pin of a placed cell lies in the assembly, x0 y0 x1 y1
+proc adi::at {instance pin} {
+    variable cell
+    variable pins
+    lassign [dict get $pins($cell) @$instance] child x
+    lassign [dict get $pins($child) $pin] layer x0 y0 x1 y1
+    return [list [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1]
 }

@@ -6,5 +6,6 @@ package ifneeded adi 0.1 [list apply {{dir} {
     source [file join $dir liberty.tcl]
     source [file join $dir energy.tcl]
     source [file join $dir judge.tcl]
+    source [file join $dir chain.tcl]
     package provide adi 0.1
 }} $dir]

@@ -11,6 +11,7 @@ Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit'
 | adi_esw_x1 | 4 | electroid switch, Y = A and Y_N = A_N while C = 1, else both float | 4.32 by 7.56 |
 | adi_hsw0_x1 | 2 | half switch to logic 0, Y to VSS and Y_N to VDD while C = 1 | 3.84 by 7.56 |
 | adi_flatch_x1 | 8 | floating latch on Y and Y_N, held while D1 = 0 and D2 = 0 | 5.28 by 7.56 |
+| adi_sr6_x1 | 18 | one stage of the six-phase chain, with its latch and reset | 17.76 by 7.56 |
 
 Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The reference manual is in doc/.
 
@@ -20,7 +21,9 @@ Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (l
 | doc/cells.rst | the cell list of the library, drawn and planned |
 | doc/characterisation.rst | how the Liberty views and specify blocks are made |
 | doc/energy.rst | the switch energy model and its proof on adi_esw_x1 |
+| doc/chain.rst | the six-phase chain bench and its results |
 | doc/design_review.rst | the findings of the review of the plan and what covers each |
+| doc/cells/ | datasheets, made by `make datasheets` from the last signoff run |
 
 The cells, views, benches and faults still to be built are listed in signoff/pending.
 
