@@ -91,4 +91,4 @@ On sine phases at the slow corner one stage reaches 1.021 V, 94.5% of the supply
 
 Without the reset, latches that start at 1 pulse with no launch (no_reset_idle_ok is 0), and with it the same start gives an idle chain and pulses in order. A launch in every cycle keeps the pulses in order but costs 12 to 37 times the loss of a pulse, because the next pulse turns on a rising switch while S is still high and its phase is falling, which shorts two phases through S. Launches at the head ports are therefore at least 12 steps apart.
 
-fullon_ratio is below 1, where the electroid paper gives 1.8. The reference stage carries a second stage's six control pins as its load but not the wiring of a line, so its load is larger than a chain stage sees, and this figure is not yet a like-for-like comparison.
+fullon_ratio is below 1, where the electroid paper gives 1.8, and it is not yet a like-for-like comparison. The reference stage drives all six control pins of a neighbour, as a stage inside a long chain does. In the bench's line of eight, the head and tail pulses are ideal sources, so every stage within three of either end drives fewer control pins, and only stages 3 and 4 carry the full load. The chain's mean pulse loss is therefore taken over a lighter load than the reference's.
