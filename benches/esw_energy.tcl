@@ -13,30 +13,16 @@ proc fail {message} {
     exit 1
 }
 
-# header and netlist from signoff, or from the corner named on the command line
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set header ".include $env(SIGNOFF_HEADER)"
-    set netlist $env(SIGNOFF_NETLIST)
-    set vdd $env(SIGNOFF_VDD)
-    set folder $env(SIGNOFF_DIR)
-    set corner_name $env(SIGNOFF_CORNER)
-} else {
-    set corner_name [lindex $argv 0]
-    set corners [adi::corners::read [file join $root signoff adi.limits.toml]]
-    set corner [adi::corners::find $corners $corner_name]
-    set header [adi::ngspice::header $corner]
-    set netlist [file join $root build extracted $cell.spice]
-    set vdd [dict get $corner vdd]
-    set folder [file join $root build bench esw_energy $corner_name]
+if {[catch {adi::bench::setup esw_energy $argv [list $cell]} setup]} {
+    fail $setup
 }
-if {![file readable $netlist]} {
-    fail "no netlist $netlist"
-}
-file mkdir $folder
+set header [dict get $setup header]
+set vdd [dict get $setup vdd]
+set folder [dict get $setup folder]
 
 proc circuit {} {
-    global header netlist cell vdd load
-    return [join [list "* esw_energy" $header ".include $netlist" \
+    global header setup cell vdd load
+    return [join [list "* esw_energy" $header {*}[adi::bench::includes $setup] \
         "xdut a a_n c c_n y y_n vdd vss $cell" \
         "vvdd vdd 0 $vdd" "vvss vss 0 0" "vc c 0 $vdd" "vc_n c_n 0 0" "va_n a_n 0 0" \
         "cload y 0 [format %g $load]"] \n]

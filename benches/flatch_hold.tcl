@@ -12,41 +12,12 @@ proc fail {message} {
     exit 1
 }
 
-# header and netlists from signoff, or from the corner named on the command line
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set header ".include $env(SIGNOFF_HEADER)"
-    set netlists [list $env(SIGNOFF_NETLIST)]
-    set vdd $env(SIGNOFF_VDD)
-    set folder $env(SIGNOFF_DIR)
-} else {
-    set corner [adi::corners::find [adi::corners::read [file join $root signoff adi.limits.toml]] [lindex $argv 0]]
-    set header [adi::ngspice::header $corner]
-    set netlists {}
-    set vdd [dict get $corner vdd]
-    set folder [file join $root build bench flatch_hold [lindex $argv 0]]
+if {[catch {adi::bench::setup flatch_hold $argv {adi_flatch_x1 adi_esw_x1}} setup]} {
+    fail $setup
 }
-# cells that signoff's netlist does not define come from signoff extract
-set defined {}
-foreach path $netlists {
-    if {![file readable $path]} {
-        fail "no netlist $path"
-    }
-    set handle [open $path]
-    foreach {- name} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} [read $handle]] {
-        lappend defined $name
-    }
-    close $handle
-}
-foreach cell {adi_flatch_x1 adi_esw_x1} {
-    if {$cell ni $defined} {
-        set path [file join $root build extracted $cell.spice]
-        if {![file readable $path]} {
-            fail "no netlist $path"
-        }
-        lappend netlists $path
-    }
-}
-file mkdir $folder
+set header [dict get $setup header]
+set vdd [dict get $setup vdd]
+set folder [dict get $setup folder]
 
 proc level {bit} {
     global vdd
@@ -70,11 +41,8 @@ proc steps {pairs} {
 
 # a line driven by adi_esw_x1 from A and held by adi_flatch_x1
 proc deck {name sources latch stop measures} {
-    global header netlists load vdd
-    set lines [list "* flatch_hold $name" $header]
-    foreach path $netlists {
-        lappend lines ".include $path"
-    }
+    global header setup load vdd
+    set lines [list "* flatch_hold $name" $header {*}[adi::bench::includes $setup]]
     lappend lines "xswitch a a_n c c_n y y_n vdd vss adi_esw_x1"
     if {$latch} {
         lappend lines "xlatch d1 d1_n d2 d2_n y y_n vdd vss adi_flatch_x1"

@@ -14,23 +14,13 @@ proc fail {message} {
     exit 1
 }
 
-# header and netlist from signoff, or from the corner named on the command line
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set header ".include $env(SIGNOFF_HEADER)"
-    set netlist $env(SIGNOFF_NETLIST)
-    set vdd $env(SIGNOFF_VDD)
-    set folder $env(SIGNOFF_DIR)
-} else {
-    set corner [adi::corners::find [adi::corners::read [file join $root signoff adi.limits.toml]] [lindex $argv 0]]
-    set header [adi::ngspice::header $corner]
-    set netlist [file join $root build extracted adi_sr6_x1.spice]
-    set vdd [dict get $corner vdd]
-    set folder [file join $root build bench sr6_chain [lindex $argv 0]]
+if {[catch {adi::bench::setup sr6_chain $argv {adi_sr6_x1}} setup]} {
+    fail $setup
 }
-if {![file readable $netlist]} {
-    fail "no netlist $netlist"
-}
-file mkdir $folder
+set header [dict get $setup header]
+set vdd [dict get $setup vdd]
+set folder [dict get $setup folder]
+set includes [adi::bench::includes $setup]
 
 proc pwl {points} {
     set lines {}
@@ -91,8 +81,8 @@ proc node {k} {
 
 # the chain: stage i on phases i and i+1, its neighbours' pulses as controls
 proc deck {name shape initial launches reset stop} {
-    global header netlist stages vdd step start
-    set lines [list "* sr6_chain $name" $header ".include $netlist" "vvdd vdd 0 $vdd" "vvss vss 0 0"]
+    global header includes stages vdd step start
+    set lines [list "* sr6_chain $name" $header {*}$includes "vvdd vdd 0 $vdd" "vvss vss 0 0"]
     for {set j 0} {$j < 6} {incr j} {
         lappend lines "vph$j ph$j 0 [$shape $j $stop]"
     }
@@ -205,7 +195,7 @@ set held {}
 foreach {name on} {held 1 open 0} {
     set gate [expr {$on ? "h" : "l"}]
     set gate_n [expr {$on ? "l" : "h"}]
-    set lines [list "* sr6_chain $name" $header ".include $netlist" "vvdd vdd 0 $vdd" "vvss vss 0 0" \
+    set lines [list "* sr6_chain $name" $header {*}$includes "vvdd vdd 0 $vdd" "vvss vss 0 0" \
         "vph0 ph0 0 [trapezoid 0 $stop]" "vph3 ph3 0 [trapezoid 3 $stop]" "vh h 0 $vdd" "vl l 0 0" \
         "xon ph0 ph3 l vdd $gate $gate_n $gate $gate_n l vdd l vdd h l l vdd s s_n l vdd vdd vss adi_sr6_x1" \
         "xload l vdd l vdd s s_n s s_n s s_n s s_n s s_n s s_n d d_n l vdd vdd vss adi_sr6_x1" \

@@ -432,6 +432,19 @@ proc has {values kind related output edge} {
     return [dict exists $values s0.l0.$kind.$related.$output.$edge]
 }
 
+# control_tables: delay and transition tables of an enable or disable arc,
+# for each edge the output has; transitions are measured once a control pair
+proc control_tables {values kind pin control output} {
+    set tables {}
+    foreach edge {rise fall} {
+        if {[has $values $kind $pin $output $edge]} {
+            dict set tables cell_$edge [rows $values $kind $pin $output $edge]
+            dict set tables ${edge}_transition [rows $values ${kind}_slew $control $output $edge]
+        }
+    }
+    return $tables
+}
+
 # assemble: the Liberty view of one cell from its measured values
 proc assemble {cell spec values area} {
     global loads
@@ -475,22 +488,10 @@ proc assemble {cell spec values area} {
         }
         foreach {pin enable_sense disable_sense} [list $control positive_unate negative_unate \
                 $control_n negative_unate positive_unate] {
-            set tables {}
-            foreach edge {rise fall} {
-                if {[has $values enable $pin $output $edge]} {
-                    dict set tables cell_$edge [rows $values enable $pin $output $edge]
-                    dict set tables ${edge}_transition [rows $values enable_slew $control $output $edge]
-                }
-            }
-            lappend timing [dict create related $pin type three_state_enable sense $enable_sense tables $tables]
-            set tables {}
-            foreach edge {rise fall} {
-                if {[has $values disable $pin $output $edge]} {
-                    dict set tables cell_$edge [rows $values disable $pin $output $edge]
-                    dict set tables ${edge}_transition [rows $values disable_slew $control $output $edge]
-                }
-            }
-            lappend timing [dict create related $pin type three_state_disable sense $disable_sense tables $tables]
+            lappend timing [dict create related $pin type three_state_enable sense $enable_sense \
+                tables [control_tables $values enable $pin $control $output]]
+            lappend timing [dict create related $pin type three_state_disable sense $disable_sense \
+                tables [control_tables $values disable $pin $control $output]]
         }
         set capacitance [expr {abs([value $values cap.$output.0 1e12]) / [dict get $::corner vdd]}]
         lappend pins [dict create name $output direction output capacitance $capacitance \

@@ -43,10 +43,15 @@ The two rails of a dual-rail input always move together, as the cells are used. 
 
 The disable arcs depend on the pull, which stands for a bus keeper or the next driver. With 10 kOhm against an on-resistance of a few kOhm the output starts 10% to 25% of the supply away from its rail, and it begins to move while the control is still above 50%, so the disable delays are negative.
 
+Holders
+-------
+
+adi_flatch_x1 and adi_sr6_x1 hold their lines with a latch and have no data input that sets them, so their Liberty views carry pins, capacitances and leakage but no arcs. Their lines are inout pins with driver_type bus_hold, and their simulations start from the line at 0 (.nodeset). The leakage of adi_sr6_x1 is written for two of its 512 input states, idle and in reset, with every other input at 0. The flatch_hold and sr6_chain benches measure what these cells do.
+
 Pin capacitance
 ---------------
 
-An input's capacitance is the charge it takes over a 1 ns edge of its pair, divided by the supply, with the outputs carrying the least table load. A data input is measured with the switch open and closed, and a control input with the data at each level. The Liberty capacitance is the mean of the two, and rise_capacitance_range and fall_capacitance_range give both. An output's capacitance is measured with the switch open, driving the output itself.
+An input's capacitance is the charge it takes over a 1 ns edge of its pair, divided by the supply, with the outputs carrying the least table load. A data input is measured with the switch open and closed, and a control input with the data at each level. The Liberty capacitance is the mean of the two, and rise_capacitance_range and fall_capacitance_range give both. An output's capacitance is measured with the switch open, or with the latch released, driving the output itself.
 
 Leakage and power
 -----------------

@@ -89,21 +89,8 @@ proc adi::template {name width record} {
     variable devices
 
     set fitted [adi::record::fit $record]
-    if {abs($width / $site - round($width / $site)) > 1e-6} {
-        fail "template: width $width um is not a multiple of the $site um site"
-    }
-    set cell $name
-    set adi::width $width
     array unset devices
-
-    load $name -silent
-    select top cell
-    catch {delete}
-    snap internal
-    property FIXED_BBOX [list 0 0 $width $height]
-    property LEFclass CORE
-    property LEFsite DoubleCoreSite
-    property LEFsymmetry "X Y"
+    outline template $name $width
     foreach key {w_n gamma fingers spacing h_n h_p n_fingers p_fingers} {
         property adi_$key [dict get $fitted $key]
     }
@@ -390,11 +377,17 @@ proc adi::ports {names} {
 
 # assembly: a cell made of placed cells, with its outline and LEF properties
 proc adi::assembly {name width} {
+    outline assembly $name $width
+}
+
+# outline: a new empty cell of a whole number of sites, with the abutment
+# box and LEF properties that Magic writes as prBoundary and MACRO
+proc adi::outline {caller name width} {
     variable site
     variable height
     variable cell
     if {abs($width / $site - round($width / $site)) > 1e-6} {
-        fail "assembly: width $width um is not a multiple of the $site um site"
+        fail "$caller: width $width um is not a multiple of the $site um site"
     }
     set cell $name
     set adi::width $width
@@ -447,4 +440,28 @@ proc adi::at {instance pin} {
     lassign [dict get $pins($cell) @$instance] child x
     lassign [dict get $pins($child) $pin] layer x0 y0 x1 y1
     return [list [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1]
+}
+
+# switch_half: one transmission gate of a 4.32 um switch cell, the input on
+# both outer columns (tracks 3 and 5), the output on track 4 and the gates
+# carried to tracks 2 and 6; gives the y of the nfet and pfet gate vias
+proc adi::switch_half {half input output} {
+    ring ptap $half 0.78 3.54
+    ring ntap $half 0.78 3.54
+    device n_$half nmos $half 1.50
+    device p_$half pmos $half 1.50
+
+    # input on both outer columns, joined under the pfet heads
+    lassign [column [track 3] 0 n_$half p_$half] a0 a1
+    column [track 5] 2 n_$half p_$half
+    set join [mirror $half 2.10]
+    via [track 3] $join
+    via [track 5] $join
+    route metal1 $join [track 3] [track 5]
+    pin $input metal2 [expr {[track 3] - 0.10}] $a0 [expr {[track 3] + 0.10}] $a1 input
+
+    lassign [column [track 4] 1 n_$half p_$half] y0 y1
+    pin $output metal2 [expr {[track 4] - 0.10}] $y0 [expr {[track 4] + 0.10}] $y1 output
+
+    return [list [gate n_$half [track 2]] [gate p_$half [track 6]]]
 }

@@ -125,6 +125,17 @@ test parse-condition {a state as a Liberty condition on both rails} {
     condition [dict get $cells adi_esw_x1] {A 1 C 0}
 } {A & !A_N & !C & C_N}
 
+# bench set-up
+test parse-bench-usage {a bench run with no corner fails} {
+    error_of {adi::bench::setup esw_energy {} adi_esw_x1}
+} {adi: bench: usage: esw_energy.tcl CORNER}
+test parse-bench-corner {a corner the limits do not name fails} {
+    error_of {adi::bench::setup esw_energy nokit_corner adi_esw_x1}
+} {adi: corners: no corner nokit_corner}
+test parse-bench-netlist {a cell with no extracted netlist fails} {
+    error_of {adi::bench::setup esw_energy typ_1p20V_25C nokit_cell}
+} "adi: bench: no netlist [file join $root build extracted nokit_cell.spice]"
+
 # the specify delay is the table's middle point
 test parse-specify-middle {the middle of a 6 by 5 table} {
     middle {{1 2 3 4 5} {6 7 8 9 10} {11 12 13 14 15} {16 17 18 19 20} {21 22 23 24 25} {26 27 28 29 30}}
