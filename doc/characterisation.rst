@@ -68,4 +68,6 @@ Checks
 
 ``signoff run signoff/adi.toml`` reads both libraries in OpenSTA and Yosys and simulates each delay and transition table again at one grid point, with the pin capacitances, at both corners (liberty and arcs), and compares the committed views with those rebuilt from source (rebuilt). It does not simulate three_state_disable arcs.
 
+tests/second.test checks the figures that signoff does not simulate again against decks written apart from the characteriser, at one point each. The disable delay and transition of C to Y falling in adi_esw_x1 (0.5 ns, 10 fF) agree within 5%, and the rising table does not, so a swapped edge shows. The capacitance of Y of the released adi_flatch_x1 agrees with a small-signal AC simulation at mid-swing within 30%, and its leakage while holding agrees with an operating point within 5%.
+
 tests/delay.test compares the slowest, most loaded A to Y rise of the typical library with the RC lag of the ramp through R(V/2), the switch resistance at the 50% crossing, within 25%. On the extracted adi_esw_x1 the table gives 1.071 ns and R(V/2) (C_load + C_Y) gives 1.258 ns. The same lag through the swing-average resistance R_avg gives 0.506 ns, about half, because R(v) peaks at mid-swing. That case is kept in the tests and listed as a miss in tests/misses.

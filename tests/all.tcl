@@ -56,7 +56,7 @@ proc run_signoff {} {
     close $log
 }
 
-foreach name {record.test probe.test placement.test energy.test parse.test delay.test judge.test chain.test} {
+foreach name {record.test probe.test placement.test energy.test parse.test delay.test judge.test chain.test second.test} {
     run_file $name
 }
 run_signoff
