@@ -133,7 +133,21 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 29.03
      - 1.40
      - none in reach
+   * - adi_flatch_x1
+     - w_n 0.30, gamma 1, fingers 1, spacing 2
+     - 1 of 0.30, 1 of 0.30
+     - 5.28 by 7.56
+     - 39.92
+     - 6.52
+     - 0.94
+   * - adi_sr6_x1
+     - its parts' records
+     - as its parts
+     - 17.76 by 7.56
+     - 134.27
+     - 22.15
+     - 0.38
 
 Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes and in adi_sr6_x1 for S and S_N, and the LEF covers it as an obstruction.
 
-The rails measure 0.44 um at all three row lines in both cells. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 uses the lower half alone, with Y and Y_N stacked on one track.
+The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 uses the lower half alone, with Y and Y_N stacked on one track. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1 (doc/cells.rst).
