@@ -6,7 +6,6 @@ CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
 
 GDS = $(CELLS:%=build/gds/%.gds)
-EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 LIBS = $(CORNERS:%=build/lib/adi_%.lib)
 MODELS = $(CELLS:%=build/verilog/%.v)
 PLACEMENT = tcl/record.tcl tcl/layout.tcl tcl/build.tcl

@@ -99,15 +99,12 @@ proc hold {spec state vdd} {
 }
 
 # quiet: every input pair at rest, true pin low, and the outputs unloaded
-proc quiet {spec} {
-    set settings {}
+proc quiet {spec vdd} {
+    set rest {}
     foreach {pin complement} [dict get $spec pairs] {
-        foreach {p level} [list $pin 0 $complement [dict get $::corner vdd]] {
-            set p [string tolower $p]
-            dict set settings ${p}_a $level
-            dict set settings ${p}_b $level
-        }
+        dict set rest $pin 0
     }
+    set settings [hold $spec $rest $vdd]
     foreach pin [dict keys [dict get $spec outputs]] {
         set p [string tolower $pin]
         foreach {key value} {c 0 g 0 u 0 rel 0 rd 1e15 w 0 rs 1e15 sa 0 sb 0} {
@@ -184,7 +181,7 @@ proc timing_plan {spec vdd} {
             set stop [expr {$t0 + $ramp + 1e-9 + 1e5 * $load}]
             set step [expr {min($ramp / 50.0, 2e-11)}]
             set point "s$i.l$j"
-            set base [quiet $spec]
+            set base [quiet $spec $vdd]
             foreach output $outputs {
                 dict set base [string tolower $output]_c $load
             }
@@ -298,7 +295,7 @@ proc static_plan {spec vdd} {
         set index 0
         set first [expr {[lindex $::loads 0] * 1e-12}]
         foreach side [expr {[llength $others] ? [list [list [lindex $others 0] 0] [list [lindex $others 0] 1]] : [list {}]}] {
-            set settings [dict merge [quiet $spec] [hold $spec $side $vdd]]
+            set settings [dict merge [quiet $spec $vdd] [hold $spec $side $vdd]]
             foreach output [dict keys [dict get $spec outputs]] {
                 dict set settings [string tolower $output]_c $first
             }
@@ -316,7 +313,7 @@ proc static_plan {spec vdd} {
     }
     foreach output [dict keys [dict get $spec outputs]] {
         set o [string tolower $output]
-        set settings [dict merge [quiet $spec] [hold $spec $open $vdd]]
+        set settings [dict merge [quiet $spec $vdd] [hold $spec $open $vdd]]
         foreach {key value} [list c 0 rs 1 sa 0 sb $vdd st $t0 sr $ramp] {
             dict set settings ${o}_$key $value
         }
@@ -336,7 +333,7 @@ proc static_plan {spec vdd} {
         lappend terms "v($p)*i(v$p)"
     }
     foreach state [leakage_states $spec] {
-        set settings [dict merge [quiet $spec] [hold $spec $state $vdd]]
+        set settings [dict merge [quiet $spec $vdd] [hold $spec $state $vdd]]
         lappend lines {*}[settle $settings] "op" "let p_static = -([join $terms +])" \
             "echo adi leak.[state_name $state] = \$&p_static" "destroy all"
     }

@@ -1,4 +1,5 @@
 namespace eval adi {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable site 0.48
     variable height 7.56
     variable row 3.78
@@ -404,12 +405,13 @@ proc adi::outline {caller name width} {
 # place: an instance of a library cell with its origin at x, the cell drawn
 # first from its own layout source where this session has not drawn it
 proc adi::place {child name x} {
+    variable root
     variable cell
     variable pins
     set parent $cell
     set width $adi::width
     if {![::info exists pins($child)]} {
-        uplevel #0 [list source [file join $::root layout $child.tcl]]
+        uplevel #0 [list source [file join $root layout $child.tcl]]
         set cell $parent
         set adi::width $width
     }
@@ -423,23 +425,21 @@ proc adi::place {child name x} {
 
 # promote: a pin of a placed cell becomes a port of the assembly
 proc adi::promote {instance pin port direction} {
-    variable cell
-    variable pins
-    lassign [dict get $pins($cell) @$instance] child x
-    if {![dict exists $pins($child) $pin]} {
-        fail "promote: $child has no pin $pin"
-    }
-    lassign [dict get $pins($child) $pin] layer x0 y0 x1 y1
-    pin $port $layer [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1 $direction
+    lassign [at $instance $pin] x0 y0 x1 y1 layer
+    pin $port $layer $x0 $y0 $x1 $y1 $direction
 }
 
-# at: where a pin of a placed cell lies in the assembly, x0 y0 x1 y1
+# at: where a pin of a placed cell lies in the assembly, x0 y0 x1 y1 and
+# its layer
 proc adi::at {instance pin} {
     variable cell
     variable pins
     lassign [dict get $pins($cell) @$instance] child x
+    if {![dict exists $pins($child) $pin]} {
+        fail "at: $child has no pin $pin"
+    }
     lassign [dict get $pins($child) $pin] layer x0 y0 x1 y1
-    return [list [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1]
+    return [list [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1 $layer]
 }
 
 # switch_half: one transmission gate of a 4.32 um switch cell, the input on
