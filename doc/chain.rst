@@ -75,20 +75,20 @@ The figures below were printed by ``signoff run signoff/adi.toml`` (spec, bench 
      - 1
      - 1
    * - pulse_loss_aj
-     - 4055
-     - 5373
+     - 4161
+     - 5479
    * - held_loss_aj
-     - 4664
-     - 6474
+     - 4774
+     - 6598
    * - fullon_ratio
      - 0.87
      - 0.83
    * - every_cycle_loss_ratio
-     - 36.7
-     - 11.8
+     - 35.2
+     - 11.4
 
-On sine phases at the slow corner one stage reaches 1.021 V, 94.5% of the supply, so sine_order_ok is 0 there. The lv devices are only partly on at mid-swing under sine drive.
+On sine phases at the slow corner one stage reaches 1.023 V, 94.7% of the supply, so sine_order_ok is 0 there. The lv devices are only partly on at mid-swing under sine drive.
 
-Without the reset, latches that start at 1 pulse with no launch (no_reset_idle_ok is 0), and with it the same start gives an idle chain and pulses in order. A launch in every cycle keeps the pulses in order but costs 12 to 37 times the loss of a pulse, because the next pulse turns on a rising switch while S is still high and its phase is falling, which shorts two phases through S. Launches at the head ports are therefore at least 12 steps apart.
+Without the reset, latches that start at 1 pulse with no launch (no_reset_idle_ok is 0), and with it the same start gives an idle chain and pulses in order. A launch in every cycle keeps the pulses in order but costs 11 to 35 times the loss of a pulse, because the next pulse turns on a rising switch while S is still high and its phase is falling, which shorts two phases through S. Launches at the head ports are therefore at least 12 steps apart.
 
 fullon_ratio is below 1, where the electroid paper gives 1.8, and it is not yet a like-for-like comparison. The reference stage drives all six control pins of a neighbour, as a stage inside a long chain does. In the bench's line of eight, the head and tail pulses are ideal sources, so every stage within three of either end drives fewer control pins, and only stages 3 and 4 carry the full load. The chain's mean pulse loss is therefore taken over a lighter load than the reference's.

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The Liberty views lib/adi_typ_1p20V_25C.lib and lib/adi_slow_1p08V_125C.lib are written by char/char.tcl from the netlists that ``signoff extract`` writes into build/extracted. Each cell is run at each corner in one ngspice session with one thread, and every table point is set inside that session by ``alterparam`` and ``reset``. The corners are read from the locked limits file, and the models are the kit's corner sections for the MOS devices, resistors and capacitors of that corner.
+The Liberty views lib/adi_typ_1p20V_25C.lib and lib/adi_slow_1p08V_125C.lib are written by char/char.tcl from the netlists that ``signoff extract`` writes into build/extracted, which carry the resistance and capacitance of the wires (parasitics = "rc"). Each cell is run at each corner in one ngspice session with one thread, and every table point is set inside that session by ``alterparam`` and ``reset``. The corners are read from the locked limits file, and the models are the kit's corner sections for the MOS devices, resistors and capacitors of that corner.
 
 Units and thresholds are those of the kit's sg13g2_stdcell libraries: 1 ns, 1 pF, 1 V, delays at 50% of the supply and transitions from 20% to 80%. Inputs are straight ramps from rail to rail, whose 20% to 80% time is the table's input transition.
 
@@ -70,4 +70,4 @@ Checks
 
 tests/second.test checks the figures that signoff does not simulate again against decks written apart from the characteriser, at one point each. The disable delay and transition of C to Y falling in adi_esw_x1 (0.5 ns, 10 fF) agree within 5%, and the rising table does not, so a swapped edge shows. The capacitance of Y of the released adi_flatch_x1 agrees with a small-signal AC simulation at mid-swing within 30%, and its leakage while holding agrees with an operating point within 5%.
 
-tests/delay.test compares the slowest, most loaded A to Y rise of the typical library with the RC lag of the ramp through R(V/2), the switch resistance at the 50% crossing, within 25%. On the extracted adi_esw_x1 the table gives 1.071 ns and R(V/2) (C_load + C_Y) gives 1.258 ns. The same lag through the swing-average resistance R_avg gives 0.506 ns, about half, because R(v) peaks at mid-swing. That case is kept in the tests and listed as a miss in tests/misses.
+tests/delay.test compares the slowest, most loaded A to Y rise of the typical library with the RC lag of the ramp through R(V/2), the switch resistance at the 50% crossing, within 25%. On the extracted adi_esw_x1 the table gives 1.073 ns and R(V/2) (C_load + C_Y) gives 1.257 ns. The same lag through the swing-average resistance R_avg gives 0.511 ns, about half, because R(v) peaks at mid-swing. That case is kept in the tests and listed as a miss in tests/misses.

@@ -21,7 +21,7 @@ This table holds the thirteen findings of the design review of the plan and the 
      - A sine reference of pi^2/8 times the linear one ignores that R(v) of an lv transmission gate is about ten times higher at mid-swing, where a sine ramp is fastest. Simulated sine to linear ratios came out at 1.40 (tt) and 1.42 (ss) instead of 1.234.
      - high
      - The sine reference is :math:`(\pi/T)\int R\,C^2\sqrt{v(V-v)}\,dv`. The factor pi^2/8 is kept only for the hand check on a constant resistor.
-     - Spec row esw_sine_error of the esw_energy bench, which passes at both corners (9.57% typical, 14.15% slow). ``tests/energy.test`` checks the integral on a constant resistor against pi^2/8 times the linear hand value.
+     - Spec row esw_sine_error of the esw_energy bench, which passes at both corners (9.55% typical, 14.17% slow, on the RC netlist). ``tests/energy.test`` checks the integral on a constant resistor against pi^2/8 times the linear hand value.
    * - 3
      - V_T/V_DD of the lv devices at 1.2 V is 0.38 to 0.49 rather than 0.25. Under sine drive adi_tgsel_x2 therefore loses 3.7 to 4.8 times as much as a fully-on gate at every gamma, so the unfaulted cell fails a limit of 2.5 and the planted fault has no passing row to break.
      - high
@@ -86,4 +86,4 @@ This table holds the thirteen findings of the design review of the plan and the 
      - A pulse launched at the head ports in every six-step cycle shorts two phases through S. The next pulse turns on the pFET of the rising switch while S is still at 1 and PHA falls, and the pFET of the falling switch is still on from PHB at 1. Launches 12 steps apart do not have this fault.
      - high
      - Launches at the head ports are at least 12 steps apart, as the cell list (Six-phase chain) states.
-     - The sr6_chain bench launches two pulses 12 steps apart and passes. A launch in every cycle keeps the pulses in order but costs 12 to 37 times the loss per pulse, which shows the short the case describes.
+     - The sr6_chain bench launches two pulses 12 steps apart and passes. A launch in every cycle keeps the pulses in order but costs 11 to 35 times the loss per pulse, which shows the short the case describes.

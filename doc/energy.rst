@@ -12,7 +12,7 @@ A linear ramp has dv/dt = V/T, so E is (V/T) times the integral of R C^2 over th
 Bench
 -----
 
-The bench (benches/esw_energy.tcl) runs on the netlist that ``signoff extract`` writes for adi_esw_x1. The switch is held closed with C at VDD and C_N at 0 V, A_N is held at 0 V and Y carries a 10 fF load. Every run is a single-threaded ngspice session.
+The bench (benches/esw_energy.tcl) runs on the netlist that ``signoff extract`` writes for adi_esw_x1, which carries the resistance as well as the capacitance of the wires (parasitics = "rc" in signoff/adi.toml). The switch is held closed with C at VDD and C_N at 0 V, A_N is held at 0 V and Y carries a 10 fF load. Every run is a single-threaded ngspice session.
 
 .. list-table::
    :header-rows: 1
@@ -49,17 +49,17 @@ The figures were made by ``signoff run signoff/adi.toml`` (spec, bench esw_energ
      - sine_error_pct
      - fall_ratio
    * - typ_1p20V_25C
-     - 4.955
+     - 4.997
      - 11.25
-     - 4.62
-     - 9.57
+     - 4.63
+     - 9.55
      - 0.640
    * - slow_1p08V_125C
-     - 9.760
+     - 9.802
      - 11.24
-     - 7.65
-     - 14.15
-     - 0.632
+     - 7.68
+     - 14.17
+     - 0.635
 
 .. list-table:: Loss per edge at typ_1p20V_25C (aJ)
    :header-rows: 1
@@ -71,41 +71,41 @@ The figures were made by ``signoff run signoff/adi.toml`` (spec, bench esw_energ
      - Sine
      - Reference
    * - 20
-     - 1.11
-     - 772.1
-     - 809.5
-     - 1024.3
-     - 1132.7
+     - 1.12
+     - 771.9
+     - 809.4
+     - 1023.3
+     - 1131.3
    * - 40
-     - 2.23
-     - 398.3
-     - 404.8
-     - 546.1
-     - 566.3
+     - 2.25
+     - 398.2
+     - 404.7
+     - 545.5
+     - 565.6
    * - 80
-     - 4.46
+     - 4.50
      - 201.3
      - 202.4
-     - 280.3
-     - 283.2
+     - 279.9
+     - 282.8
    * - 160
-     - 8.92
+     - 8.99
      - 100.9
      - 101.2
-     - 141.2
-     - 141.6
+     - 141.1
+     - 141.4
    * - 320
-     - 17.83
-     - 50.41
+     - 17.98
+     - 50.42
      - 50.59
-     - 70.69
-     - 70.79
+     - 70.68
+     - 70.71
    * - 500
-     - 27.86
-     - 32.13
+     - 28.10
+     - 32.14
      - 32.38
-     - 45.21
-     - 45.31
+     - 45.25
+     - 45.25
 
 .. list-table:: Loss per edge at slow_1p08V_125C (aJ)
    :header-rows: 1
@@ -117,43 +117,43 @@ The figures were made by ``signoff run signoff/adi.toml`` (spec, bench esw_energ
      - Sine
      - Reference
    * - 20
-     - 2.19
-     - 603.8
-     - 653.8
-     - 801.4
-     - 933.4
+     - 2.20
+     - 603.5
+     - 653.7
+     - 800.5
+     - 932.7
    * - 40
-     - 4.39
-     - 316.4
+     - 4.41
+     - 316.3
      - 326.9
-     - 436.1
-     - 466.7
+     - 435.6
+     - 466.4
    * - 80
-     - 8.77
+     - 8.81
      - 161.4
-     - 163.5
-     - 227.4
-     - 233.4
+     - 163.4
+     - 227.2
+     - 233.2
    * - 160
-     - 17.55
-     - 81.00
-     - 81.73
-     - 115.5
-     - 116.7
+     - 17.62
+     - 80.98
+     - 81.72
+     - 115.4
+     - 116.6
    * - 320
-     - 35.10
-     - 39.97
+     - 35.25
+     - 39.92
      - 40.86
-     - 57.67
-     - 58.34
+     - 57.77
+     - 58.29
    * - 500
-     - 54.84
-     - 24.79
+     - 55.07
+     - 24.85
      - 26.15
-     - 36.47
-     - 37.34
+     - 36.66
+     - 37.31
 
-The largest errors lie at 20 R_avg C_avg, where the first-order correction to the slow limit is largest, and they are largest for the sine ramp at the slow corner (14.15% against a limit of 15%). At 500 R_avg C_avg at the slow corner the error of 5% comes from the static dissipation, which is taken off at the operating points of the two levels only.
+The largest errors lie at 20 R_avg C_avg, where the first-order correction to the slow limit is largest, and they are largest for the sine ramp at the slow corner (14.17% against a limit of 15%). At 500 R_avg C_avg at the slow corner the error of 5% comes from the static dissipation, which is taken off at the operating points of the two levels only.
 
 Checks of the method
 --------------------

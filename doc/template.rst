@@ -86,7 +86,7 @@ Layout sources (layout/CELL.tcl) hold the cell's record and the calls below and 
    * - ``adi::device name kind half x``
      - one FET through ``sg13g2::sg13_lv_nmos`` or ``sg13_lv_pmos`` (``magic::gencell``) with its diffusion's left edge at x, heads toward the inner legs, one GatPoly bar and one Metal1 bar over the heads, and source and drain pads grown to M1.d
    * - ``adi::column track index device ...``
-     - Metal2 down one source or drain column of several devices, with a Via1 on each pad, widened over the track it is pinned on
+     - Metal2 down one source or drain column of several devices, with a Via1 on each pad, widened evenly about the track it is pinned on
    * - ``adi::gate device track``
      - the head bar carried sideways to a Via1 on a Metal2 track
    * - ``adi::strap device index rail``
@@ -102,12 +102,14 @@ Layout sources (layout/CELL.tcl) hold the cell's record and the calls below and 
    * - ``adi::assembly``, ``adi::place``, ``adi::promote``, ``adi::at``
      - a cell made of abutted library cells: its outline, an instance drawn from the part's own layout source, a part's pin made a port, and where a part's pin lies
 
-The generator draws the heads of a multi-finger device 0.21 um apart on its 0.51 um contact pitch. The GatPoly bar spans all heads from 0.07 um off the diffusion, so the only GatPoly gap left between fingers is the 0.38 um between the gate stems. Signal pins are on Metal2 tracks at x = 0.24 + 0.48k. The contact pitch of 0.51 um does not match the track pitch, so a column 0.03 um off its track is drawn wide enough to cover the track.
+The generator draws the heads of a multi-finger device 0.21 um apart on its 0.51 um contact pitch. The GatPoly bar spans all heads from 0.07 um off the diffusion, so the only GatPoly gap left between fingers is the 0.38 um between the gate stems. Signal pins are on Metal2 tracks at x = 0.48k in cell coordinates, the vertical Metal2 grid of the kit's own flow configuration (its tracks.info puts Metal2 at a pitch of 0.48 um with no offset, and cells sit on 0.48 um sites). The tracks on the two side edges, k = 0 and k = width/0.48, stay empty. The contact pitch of 0.51 um does not match the track pitch, so a column 0.03 um off its track is drawn 0.26 um wide, evenly about the track, and the pin's centre stays on it. Metal1 tracks are horizontal at y = 0.42k.
+
+LEF abstracts are written by ``lef write`` without ``-pinonly``, so each port holds every Metal1, Metal2 and Metal3 shape of its net, the power ports their device straps included, and the obstructions hold only the nets that have no port. The gate poly that Magic adds to an input port is left out, as in the kit's cells. tests/placement.test reads each committed LEF and checks that every Metal2 pin is centred on the grid, that no Metal2 pin reaches a side edge track, and that no obstruction touches a port on the same layer.
 
 Cells as built
 --------------
 
-The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds.
+The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. The resistors of that netlist on signal nets are at most 1.5 kOhm, and the larger ones lie in parallel with a path of a few tens of Ohm. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +126,7 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 2 of 0.34, 2 of 0.34
      - 4.32 by 7.56
      - 32.66
-     - 6.76
+     - 7.01
      - 0.38
    * - adi_hsw0_x1
      - w_n 0.34, gamma 1, fingers 1, spacing 2
@@ -138,16 +140,16 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 1 of 0.30, 1 of 0.30
      - 5.28 by 7.56
      - 39.92
-     - 6.52
+     - 6.54
      - 0.94
    * - adi_sr6_x1
      - its parts' records
      - as its parts
      - 17.76 by 7.56
      - 134.27
-     - 22.15
+     - 22.66
      - 0.38
 
-Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes and in adi_sr6_x1 for S and S_N, and the LEF covers it as an obstruction.
+Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, which the LEF covers as obstructions, and in adi_sr6_x1 for S and S_N, which are part of those ports.
 
 The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 uses the lower half alone, with Y and Y_N stacked on one track. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1 (doc/cells.rst).

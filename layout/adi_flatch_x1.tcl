@@ -1,15 +1,15 @@
 adi::template adi_flatch_x1 5.28 {w_n 0.30 gamma 1 fingers 1 spacing 2}
 
 foreach half {lower upper} {
-    adi::ring ptap $half 0.78 4.47
-    adi::ring ntap $half 0.78 4.47
+    adi::ring ptap $half 0.54 4.23
+    adi::ring ntap $half 0.54 4.23
 }
 
 # cross-coupled pair, sources of each kind on the inner columns
-adi::device n_y nmos lower 1.50
-adi::device p_y pmos lower 1.50
-adi::device n_yn nmos lower 2.94
-adi::device p_yn pmos lower 2.94
+adi::device n_y nmos lower 1.26
+adi::device p_y pmos lower 1.26
+adi::device n_yn nmos lower 2.70
+adi::device p_yn pmos lower 2.70
 set footer [adi::info n_y pad]
 set header [adi::info p_y pad]
 adi::route metal1 $footer [adi::track 4] [adi::track 6]
@@ -34,10 +34,10 @@ foreach {from to y} [list 3 8 1.68 5 7 2.10] {
 }
 
 # footer and header in series, released by D1 and D2
-adi::device n_d1 nmos upper 1.50
-adi::device p_d1 pmos upper 1.50
-adi::device n_d2 nmos upper 2.94
-adi::device p_d2 pmos upper 2.94
+adi::device n_d1 nmos upper 1.26
+adi::device p_d1 pmos upper 1.26
+adi::device n_d2 nmos upper 2.70
+adi::device p_d2 pmos upper 2.70
 adi::route metal1 [adi::info n_d1 pad] [adi::track 4] [adi::track 6]
 adi::route metal1 [adi::info p_d1 pad] [adi::track 4] [adi::track 6]
 adi::strap n_d2 1 7.56
@@ -45,7 +45,7 @@ adi::strap p_d2 1 3.78
 
 # the footer node rises on track 1 and the header node beside the pair,
 # both crossing over on metal3
-set rise 2.25
+set rise 2.01
 adi::stack $rise $footer 0.11
 adi::route metal3 $footer [adi::track 1] $rise
 adi::via2 [adi::track 1] $footer

@@ -1,9 +1,9 @@
 adi::template adi_hsw0_x1 3.84 {w_n 0.34 gamma 1 fingers 1 spacing 2}
 
-adi::ring ptap lower 0.78 3.03
-adi::ring ntap lower 0.78 3.03
-adi::device n_lower nmos lower 1.50
-adi::device p_lower pmos lower 1.50
+adi::ring ptap lower 0.54 2.79
+adi::ring ntap lower 0.54 2.79
+adi::device n_lower nmos lower 1.26
+adi::device p_lower pmos lower 1.26
 
 # sources to the rails
 adi::strap n_lower 0 0

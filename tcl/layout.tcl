@@ -5,7 +5,7 @@ namespace eval adi {
     variable row 3.78
     variable rail_half 0.22
     variable leg 0.30
-    variable track_origin 0.24
+    variable tap_origin 0.24
 
     # kit rules the template uses
     variable nw_e 0.24
@@ -84,7 +84,7 @@ proc adi::template {name width record} {
     variable rail_half
     variable leg
     variable nw_e
-    variable track_origin
+    variable tap_origin
     variable cell
     variable fitted
     variable devices
@@ -109,7 +109,7 @@ proc adi::template {name width record} {
     paint_box nsubdiff 0 [expr {$row - $half_leg}] $width [expr {$row + $half_leg}]
     set count [expr {round($width / $site)}]
     for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$track_origin + $k * $site}]
+        set x [expr {$tap_origin + $k * $site}]
         foreach {layer y} [list psc 0 nsc $row psc $height] {
             paint_box $layer [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
         }
@@ -282,7 +282,8 @@ proc adi::route {layer at from to {width ""}} {
 }
 
 # column: metal2 down a source or drain column of several devices, widened
-# over the track it is pinned on
+# evenly about the track it is pinned on, so that the pin stays centred on
+# the router's track; gives the strip's y span and half width
 proc adi::column {track index args} {
     set ys {}
     set xs {}
@@ -306,8 +307,9 @@ proc adi::column {track index args} {
     }
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-    paint_box metal2 [expr {min($x, $track) - 0.10}] $y0 [expr {max($x, $track) + 0.10}] $y1
-    return [list $y0 $y1]
+    set half [expr {0.10 + abs($x - $track)}]
+    paint_box metal2 [expr {$track - $half}] $y0 [expr {$track + $half}] $y1
+    return [list $y0 $y1 $half]
 }
 
 # gate: carry a device's head bar sideways to a via on track x
@@ -358,11 +360,11 @@ proc adi::rails {} {
     }
 }
 
-# track: x of metal2 track k
+# track: x of metal2 track k, on the kit's router grid with the cell's
+# side edges on tracks 0 and width/site, which stay empty
 proc adi::track {k} {
-    variable track_origin
     variable site
-    return [expr {$track_origin + $k * $site}]
+    return [expr {$k * $site}]
 }
 
 # ports: number the ports in the order of the schematic's .subckt line
@@ -446,10 +448,10 @@ proc adi::at {instance pin} {
 # both outer columns (tracks 3 and 5), the output on track 4 and the gates
 # carried to tracks 2 and 6; gives the y of the nfet and pfet gate vias
 proc adi::switch_half {half input output} {
-    ring ptap $half 0.78 3.54
-    ring ntap $half 0.78 3.54
-    device n_$half nmos $half 1.50
-    device p_$half pmos $half 1.50
+    ring ptap $half 0.54 3.30
+    ring ntap $half 0.54 3.30
+    device n_$half nmos $half 1.26
+    device p_$half pmos $half 1.26
 
     # input on both outer columns, joined under the pfet heads
     lassign [column [track 3] 0 n_$half p_$half] a0 a1

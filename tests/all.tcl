@@ -43,24 +43,24 @@ proc run_file {name} {
     }
 }
 
+# the sign-off's exit status is its verdict: 0 for PASS, OPEN or PARTIAL
 proc run_signoff {} {
-    global root
     puts "== signoff run signoff/adi.toml"
-    set log [open build/tests/signoff.txt w]
     set pipe [open "|signoff run signoff/adi.toml 2>@1"]
     while {[gets $pipe line] >= 0} {
         puts $line
-        puts $log $line
     }
-    catch {close $pipe}
-    close $log
+    if {[catch {close $pipe} message options]} {
+        set code [lindex [dict get $options -errorcode] end]
+        return [expr {[string is integer -strict $code] ? $code : 1}]
+    }
+    return 0
 }
 
-foreach name {record.test probe.test placement.test energy.test parse.test delay.test judge.test chain.test second.test} {
+foreach name {record.test probe.test lef.test placement.test energy.test parse.test delay.test judge.test chain.test second.test} {
     run_file $name
 }
-run_signoff
-run_file signoff.test
+set status [run_signoff]
 
 puts "== signoff/pending"
 set pending [open signoff/pending]
@@ -77,4 +77,7 @@ dict for {case reason} $misses {
     }
 }
 puts "tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+if {$status != 0} {
+    puts "signoff run signoff/adi.toml exited $status"
+}
+exit [expr {$failed > 0 || $status != 0}]

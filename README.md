@@ -34,7 +34,7 @@ make
 make test
 ```
 
-`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`.
+`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with wire resistance and capacitance by `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. It fails when a test fails or when `signoff run` exits with a status other than 0. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`.
 
 ## Tools
 
