@@ -1,8 +1,11 @@
 # characterisation view of each cell: ports in schematic order, the
 # dual-rail input pairs, the outputs with their function and data, and the
 # enable pair; a holder has no arcs, a state in which it floats and the
-# state its outputs start from; leakage lists the states whose static power
-# is written, where not every state is
+# state its outputs start from; a toggle cell names its clock, select and
+# reset pairs and the state variable of each output; leakage lists the
+# states whose static power is written, where not every state is; axes
+# gives a cell's own table axes, slews and loads, where the library's
+# would take too long to simulate
 set cells {
     adi_esw_x1 {
         ports {A A_N C C_N Y Y_N VDD VSS}
@@ -43,11 +46,35 @@ set cells {
             Y_N {function 1}
         }
     }
+    adi_tff_x1 {
+        ports {CK1 CK1_N CK2 CK2_N RST RST_N Q Q_N QB QB_N VDD VSS}
+        pairs {CK1 CK1_N CK2 CK2_N RST RST_N}
+        toggle {clock CK1 select CK2 reset RST}
+        axes {{0.05 1.5 10} {0.001 0.01 0.1}}
+        leakage {{RST 1} {} {CK1 1} {CK1 1 CK2 1} {CK2 1}}
+        outputs {
+            Q {function IQ}
+            Q_N {function !IQ}
+            QB {function IQB}
+            QB_N {function !IQB}
+        }
+    }
+    adi_hsw1_x1 {
+        ports {C C_N Y Y_N VDD VSS}
+        pairs {C C_N}
+        enable {C C_N}
+        outputs {
+            Y {function 1}
+            Y_N {function 0}
+        }
+    }
 }
 
 # table axes: input transition (ns, 20 to 80%) and load (pF)
-set slews {0.05 0.15 0.5 1.5 4 10}
-set loads {0.001 0.003 0.01 0.03 0.1}
+set library_slews {0.05 0.15 0.5 1.5 4 10}
+set library_loads {0.001 0.003 0.01 0.03 0.1}
+set slews $library_slews
+set loads $library_loads
 
 # disable arcs: the output is pulled toward the other rail through this
 # resistor; the arc ends when it has moved this share of the supply, and

@@ -148,10 +148,107 @@ proc crossing {pin rising} {
 proc plan {cell spec corner} {
     set vdd [dict get $corner vdd]
     set lines {}
-    if {![dict exists $spec holder]} {
+    if {[dict exists $spec toggle]} {
+        set lines [toggle_plan $spec $vdd]
+    } elseif {![dict exists $spec holder]} {
         set lines [timing_plan $spec $vdd]
     }
     return [concat $lines [static_plan $spec $vdd]]
+}
+
+# toggle_state: the output levels that a toggle cell settles to at rest in
+# an input state, as the forward sequence passes through it: Q follows CK1
+# through its switches while CK2 is 0 and QB while CK2 is 1
+proc toggle_state {spec state} {
+    set toggle [dict get $spec toggle]
+    foreach key {clock select reset} {
+        set $key [expr {[dict exists $state [dict get $toggle $key]] ? [dict get $state [dict get $toggle $key]] : 0}]
+    }
+    if {$reset} {
+        return {Q 0 QB 0}
+    }
+    return [expr {$select ? [list Q 0 QB $clock] : [list Q $clock QB 0]}]
+}
+
+# toggle_holds: every output held by its conductance at its level until
+# release, the complements at the other rail
+proc toggle_holds {levels vdd release} {
+    set settings {}
+    dict for {output level} $levels {
+        foreach {pin value} [list $output $level ${output}_N [expr {!$level}]] {
+            set o [string tolower $pin]
+            dict set settings ${o}_g 1
+            dict set settings ${o}_u [expr {$value ? $vdd : 0.0}]
+            dict set settings ${o}_rel $release
+        }
+    }
+    return $settings
+}
+
+# the clock arcs of a toggle cell: from each start that moves an output
+# both ways, one clock edge at the select level that passes it
+proc toggle_plan {spec vdd} {
+    global slews loads
+    set half [num [expr {$vdd / 2.0}]]
+    set low [num [expr {0.2 * $vdd}]]
+    set high [num [expr {0.8 * $vdd}]]
+    set clock [dict get $spec toggle clock]
+    set select [dict get $spec toggle select]
+    set outputs [dict keys [dict get $spec outputs]]
+    set lines {}
+
+    # The switch that moves an output has a few kOhm, so a run that ends
+    # 20 kOhm times the load after the edge has settled it, and a time step
+    # of a tenth of the ramp resolves the edge, whose corners the solver
+    # keeps as breakpoints.
+
+    # output, clock edge, select level, then the two starts as Q QB; the
+    # first two move the outputs as in the forward sequence, the last two
+    # as in the reverse one
+    set arcs {
+        Q 1 0 {{0 0} {1 1}}
+        QB 0 1 {{1 0} {0 1}}
+        Q 0 0 {{1 0} {0 1}}
+        QB 1 1 {{0 0} {1 1}}
+    }
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set slew [expr {[lindex $slews $i] * 1e-9}]
+        set ramp [expr {$slew / 0.6}]
+        set t0 0.2e-9
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set load [expr {[lindex $loads $j] * 1e-12}]
+            set stop [expr {$t0 + $ramp + 1e-9 + 2e4 * $load}]
+            set step [expr {min($ramp / 10.0, 2e-11)}]
+            set point "s$i.l$j"
+            set base [quiet $spec $vdd]
+            foreach output $outputs {
+                dict set base [string tolower $output]_c $load
+            }
+            foreach {moved rising level starts} $arcs {
+                foreach start $starts {
+                    lassign $start q qb
+                    set levels [list Q $q QB $qb]
+                    set settings [dict merge $base [hold $spec [list $select $level] $vdd] \
+                        [toggle_holds $levels $vdd $t0] [edge $spec $clock $rising $vdd $t0 $ramp]]
+                    set up [expr {![dict get $levels $moved]}]
+                    set measures {}
+                    foreach output [list $moved ${moved}_N] output_up [list $up [expr {!$up}]] {
+                        set o [string tolower $output]
+                        set dir [expr {$output_up ? "rise" : "fall"}]
+                        set from [expr {$output_up ? $low : $high}]
+                        set to [expr {$output_up ? $high : $low}]
+                        set edge [expr {$rising ? "rising" : "falling"}]
+                        lappend measures "$point.delay.$clock.$output.$edge.$dir" \
+                            "trig v([string tolower $clock]) val=$half [crossing $clock $rising] targ v($o) val=$half td=[num $t0] [crossing $o $output_up]"
+                        lappend measures "$point.slew.$clock.$output.$edge.$dir" \
+                            "trig v($o) val=$from td=[num $t0] [crossing $o $output_up] targ v($o) val=$to td=[num $t0] [crossing $o $output_up]"
+                    }
+                    lappend lines {*}[simulation $settings $stop $step $measures]
+                }
+            }
+        }
+    }
+    return $lines
 }
 
 # the delay, transition and disable sweeps of a switch
@@ -299,6 +396,9 @@ proc static_plan {spec vdd} {
             foreach output [dict keys [dict get $spec outputs]] {
                 dict set settings [string tolower $output]_c $first
             }
+            if {[dict exists $spec toggle]} {
+                set settings [dict merge $settings [toggle_holds [toggle_state $spec $side] $vdd $t0]]
+            }
             set rising [expr {[lsearch [dict get $spec pairs] $pin] % 2 == 0}]
             set settings [dict merge $settings [edge $spec $pin $rising $vdd $t0 $ramp]]
             set measures [list "cap.$pin.$index" "integ i(v$p) from=[num [expr {$t0 - 0.1e-9}]] to=[num $stop]"]
@@ -308,10 +408,10 @@ proc static_plan {spec vdd} {
     }
     if {[dict exists $spec holder]} {
         set open [dict get $spec holder]
-    } else {
+    } elseif {[dict exists $spec enable]} {
         set open [list [lindex [dict get $spec enable] 0] 0]
     }
-    foreach output [dict keys [dict get $spec outputs]] {
+    foreach output [expr {[info exists open] ? [dict keys [dict get $spec outputs]] : {}}] {
         set o [string tolower $output]
         set settings [dict merge [quiet $spec $vdd] [hold $spec $open $vdd]]
         foreach {key value} [list c 0 rs 1 sa 0 sb $vdd st $t0 sr $ramp] {
@@ -334,6 +434,16 @@ proc static_plan {spec vdd} {
     }
     foreach state [leakage_states $spec] {
         set settings [dict merge [quiet $spec $vdd] [hold $spec $state $vdd]]
+        if {[dict exists $spec toggle]} {
+
+            # A toggle cell's operating point is its stuck state, so the
+            # outputs are held for 1 ns and the power is read 1.9 ns after
+            # their release, once the cell's own half switches carry them.
+            set settings [dict merge $settings [toggle_holds [toggle_state $spec $state] $vdd 1e-9]]
+            lappend lines {*}[simulation $settings 3e-9 1e-11 [list - "let p_static = -([join $terms +])" \
+                leak.[state_name $state] "find p_static at=2.9e-9"]]
+            continue
+        }
         lappend lines {*}[settle $settings] "op" "let p_static = -([join $terms +])" \
             "echo adi leak.[state_name $state] = \$&p_static" "destroy all"
     }
@@ -388,6 +498,17 @@ proc deck {cell spec corner} {
     return "[join $lines \n]\n"
 }
 
+# axes: the table axes of a cell, its own where it names them
+proc axes {spec} {
+    global library_slews library_loads
+    if {[dict exists $spec axes]} {
+        lassign [dict get $spec axes] ::slews ::loads
+    } else {
+        set ::slews $library_slews
+        set ::loads $library_loads
+    }
+}
+
 # run: one ngspice session for one cell at one corner
 proc characterise {cell corner} {
     global cells
@@ -395,6 +516,7 @@ proc characterise {cell corner} {
         fail "no characterisation view of $cell"
     }
     set spec [dict get $cells $cell]
+    axes $spec
     set netlist [file join $::root build extracted $cell.spice]
     if {![file readable $netlist]} {
         fail "no extracted netlist $netlist; run signoff extract first"
@@ -462,6 +584,9 @@ proc assemble {cell spec values area} {
         }
         lappend pins $entry
     }
+    if {[dict exists $spec toggle]} {
+        return [toggle_cell $cell $spec $values $area $pins]
+    }
     if {[dict exists $spec holder]} {
         foreach output [dict keys [dict get $spec outputs]] {
             set capacitance [expr {abs([value $values cap.$output.0 1e12]) / [dict get $::corner vdd]}]
@@ -498,6 +623,43 @@ proc assemble {cell spec values area} {
     return [dict create name $cell area $area pins $pins leakage [leakage $spec $values]]
 }
 
+# toggle_cell: a toggle cell's view, its state in a statetable of the
+# clock and select pins that holds the cell's rest levels; the reset is a
+# power-up clear, released while the clock is 0, and stays out of it
+proc toggle_cell {cell spec values area pins} {
+    global loads
+    lassign [lmap key {clock select} {dict get $spec toggle $key}] clock select
+    set pins [lmap pin $pins {expr {[dict get $pin name] eq $clock ? [dict set pin clock 1] : $pin}}]
+    dict for {output description} [dict get $spec outputs] {
+        set timing {}
+        foreach clock_edge {rising falling} {
+            set tables {}
+            foreach edge {rise fall} {
+                dict set tables cell_$edge [rows $values delay $clock $output.$clock_edge $edge]
+                dict set tables ${edge}_transition [rows $values slew $clock $output.$clock_edge $edge]
+            }
+            lappend timing [dict create related $clock type ${clock_edge}_edge tables $tables]
+        }
+        lappend pins [dict create name $output direction output function [dict get $description function] \
+            max_capacitance [lindex $loads end] timing $timing]
+    }
+    set rows {}
+    foreach level {L H} {
+        foreach c {L H} {
+            foreach other {L H} {
+                set next [expr {($c eq "H") != ($other eq "H") ? "H" : "L"}]
+                if {$level eq "L"} {
+                    lappend rows "$c $level : - $other : $next N"
+                } else {
+                    lappend rows "$c $level : $other - : N $next"
+                }
+            }
+        }
+    }
+    return [dict create name $cell area $area pins $pins leakage [leakage $spec $values] \
+        statetable [list "$clock $select" "IQ IQB" $rows] axes [list $::slews $::loads]]
+}
+
 # leakage_states: the listed states with every pin not named at 0, or all
 proc leakage_states {spec} {
     if {![dict exists $spec leakage]} {
@@ -517,7 +679,13 @@ proc leakage_states {spec} {
 proc leakage {spec values} {
     set leakage {}
     foreach state [leakage_states $spec] {
-        lappend leakage [condition $spec $state] [value $values leak.[state_name $state] 1e12]
+        set when [condition $spec $state]
+        if {[dict exists $spec toggle]} {
+            dict for {output level} [toggle_state $spec $state] {
+                append when [expr {$level ? " & $output & !${output}_N" : " & !$output & ${output}_N"}]
+            }
+        }
+        lappend leakage $when [value $values leak.[state_name $state] 1e12]
     }
     return $leakage
 }
@@ -567,12 +735,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set library {}
             foreach cell [lrange $argv 2 end] {
                 set values [read_values [values_file $corner_name $cell]]
+                axes [dict get $cells $cell]
                 set probe [adi::probe::layout [file join $root build gds $cell.gds] $cell]
                 lappend library [assemble $cell [dict get $cells $cell] $values [adi::probe::area $probe]]
             }
             file mkdir [file join $root build lib]
             set handle [open [file join $root build lib adi_$corner_name.lib] w]
-            puts -nonewline $handle [adi::liberty::library adi_$corner_name $corner $slews $loads $library \
+            puts -nonewline $handle [adi::liberty::library adi_$corner_name $corner $library_slews $library_loads $library \
                 "char/char.tcl from the extracted netlists of signoff extract"]
             close $handle
         }

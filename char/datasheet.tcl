@@ -15,9 +15,17 @@ set sheets {
         function "Half switch to logic 0. Y is pulled to VSS through the nFET and Y_N to VDD through the pFET while C is 1 and C_N is 0."
         benches {}
     }
+    adi_hsw1_x1 {
+        function "Half switch to logic 1. Y is pulled to VDD through the pFET and Y_N to VSS through the nFET while C is 1 and C_N is 0."
+        benches {}
+    }
     adi_flatch_x1 {
         function "Floating latch on the dual-rail line Y and Y_N. It holds the line while D1 and D2 are both 0 and floats while either is 1, so that a switch can move the line through either release input with no fight."
         benches {flatch_hold}
+    }
+    adi_tff_x1 {
+        function "Reversible dual-rail toggle flip-flop. With quadrature clocks and CK2 lagging CK1, Q moves on each rising edge of CK1 and QB on each falling edge, so both divide by two and Q leads QB by a quarter output period; with CK2 leading CK1 the sequence runs backwards. RST clears Q and QB to 0 and is released while CK1 is 0. The state sequence and reset are given in the cell list (doc/cells.rst)."
+        benches {tff_toggle}
     }
     adi_sr6_x1 {
         function "One stage of the six-phase chain. S rises with PHA through the rising switch, closed by P1 and P3_N, and falls with PHB through the falling switch, closed by N1 and N3_N; S_N takes the mirrored phases and controls. A floating latch released by L2 or R2 holds the stage at 0 between pulses, and RST clears it to 0 at power-up. Launches at the head of a chain are at least 12 steps apart."
@@ -109,7 +117,9 @@ proc sheet {cell figures} {
             set value ""
             if {$port ni {VDD VSS}} {
                 set pin [adi::liberty::child [dict get $libraries $corner] pin $port]
-                set value [format %.3f [expr {[dict get $pin attributes capacitance] * 1e3}]]
+                if {[dict exists $pin attributes capacitance]} {
+                    set value [format %.3f [expr {[dict get $pin attributes capacitance] * 1e3}]]
+                }
             }
             lappend lines "     - $value"
         }

@@ -13,16 +13,19 @@ proc fail_specify {message} {
     return -code error -errorcode {ADI SPECIFY} "adi: specify: $message"
 }
 
-# paths: (related => output) = (rise, fall) from the combinational and
-# enable arcs, with one edge standing for both where the output has one
+# paths: (related => output) = (rise, fall) from the combinational,
+# enable and clock edge arcs, with one edge standing for both where the
+# output has one; a clock edge arc is an edge-sensitive path whose data is
+# the clock itself, as a toggle cell has no data input
 proc paths {cell} {
     set lines {}
     foreach pin [adi::liberty::children $cell pin] {
         foreach timing [adi::liberty::children $pin timing] {
             set type [dict get $timing attributes timing_type]
-            if {$type ni {combinational three_state_enable}} {
+            if {$type ni {combinational three_state_enable rising_edge falling_edge}} {
                 continue
             }
+            set clocked [dict get {combinational "" three_state_enable "" rising_edge "posedge " falling_edge "negedge "} $type]
             set delays {}
             foreach edge {rise fall} {
                 foreach table [dict get $timing groups] {
@@ -36,7 +39,9 @@ proc paths {cell} {
             }
             set rise [expr {[dict exists $delays rise] ? [dict get $delays rise] : [dict get $delays fall]}]
             set fall [expr {[dict exists $delays fall] ? [dict get $delays fall] : [dict get $delays rise]}]
-            lappend lines "\t\t([dict get $timing attributes related_pin] => [dict get $pin name]) = ($rise, $fall);"
+            set related [dict get $timing attributes related_pin]
+            set target [expr {$clocked eq "" ? [dict get $pin name] : "([dict get $pin name] : $related)"}]
+            lappend lines "\t\t($clocked$related => $target) = ($rise, $fall);"
         }
     }
     return $lines

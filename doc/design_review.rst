@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it.
+This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. The flip-flop's rows follow in a table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,44 @@ This table holds the thirteen findings of the design review of the plan and the 
      - high
      - Launches at the head ports are at least 12 steps apart, as the cell list (Six-phase chain) states.
      - The sr6_chain bench launches two pulses 12 steps apart and passes. A launch in every cycle keeps the pulses in order but costs 11 to 35 times the loss per pulse, which shows the short the case describes.
+
+Flip-flop
+---------
+
+The first two rows carry the numbers of the review of the flip-flop, block and loop work. The other three are the cases found in the schematic simulation of the flip-flop before it was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The yield-sample budget of 15 s of one core was checked on a schematic stand-in of the counter. The drawn cell adds its reset and the RC netlist adds nodes.
+     - high
+     - The four-stage counter is timed on the netlist of ``signoff extract`` for the drawn adi_tff_x1, and a time over budget stands in signoff/pending.
+     - A four-stage ripple counter of the drawn cell, 0.5 ns edges, 16 counts, reltol 1e-3, took 22 s of one core at a 0.2 ns step and 48 s at a 0.05 ns step, and counted down from 15 to 0 on Q4..Q1 in both. The row of counter_yield in signoff/pending says so.
+   * - 18
+     - A reset released only while CK1 = 0 and CK2 = 1 can never be released in stages 2 to 4 of a counter, which see CK1 = CK2 = 0 after a common reset.
+     - medium
+     - RST is released while CK1 = 0 with CK2 at either level.
+     - The tff_toggle bench releases RST once with CK2 at 1 and once at 0 (reset_high_ok, reset_low_ok), and both count at both corners.
+   * - a
+     - The cell has no power-up state. From its operating point it settles with Q = Q_N and QB = QB_N near mid-supply, fights from CK1 to CK1_N and from VDD to VSS, and never toggles.
+     - high
+     - Half switches to logic 0 on Q and QB, on RST and RST_N, at twice the width of H1 to H8. At the same width the reset loses to H1 and H3 in the stuck state.
+     - Every run of the tff_toggle bench starts from the stuck operating point at full supply and counts after the reset. The bench's two reset runs on the schematic netlist with 2 fF a node gave reset_high_ok and reset_low_ok of 0 at both corners with 0.34 um reset devices, and 1 with 0.68 um devices.
+   * - b
+     - The count direction is not stated. With CK2 lagging CK1, a ripple counter counts down on Q4..Q1 and up on the complement rails, and with CK2 leading everything runs backwards.
+     - medium
+     - The cell list (Toggle flip-flop) states the direction, and the Liberty view carries arcs for both.
+     - count_ok and reverse_ok of the tff_toggle bench, the logic check's vectors, which run the cell forward and backward, and the four-stage counter of row 16.
+   * - c
+     - With CK1 and CK2 exchanged the cell neither stops nor fights. It runs backwards at the same energy, and a counter of such cells visits all 16 states in a scrambled order.
+     - high
+     - tff_count checks that every move of Q lies within a rising edge of CK1 and every move of QB within a falling edge, and that Q leads QB by a quarter output period.
+     - The planted fault tff_clocks_exchanged (tests/faults/tff_clocks_exchanged.patch), which the faults check of ``signoff run`` applies to a copy and runs against tff_count. With it count_ok was 0 at both corners. On the schematic netlist the exchange left the loss at 8.336 fJ against 8.335.
+

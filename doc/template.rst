@@ -100,7 +100,9 @@ Layout sources (layout/CELL.tcl) hold the cell's record and the calls below and 
    * - ``adi::pin``, ``adi::rails``, ``adi::ports``
      - labelled ports, the supply ports on the rails, and the port order of the schematic
    * - ``adi::assembly``, ``adi::place``, ``adi::promote``, ``adi::at``
-     - a cell made of abutted library cells: its outline, an instance drawn from the part's own layout source, a part's pin made a port, and where a part's pin lies
+     - a cell made of abutted library cells: its outline, an instance drawn from the part's own layout source, upright or turned upside down about the middle rail, a part's pin made a port, and where a part's pin lies
+   * - ``adi::reach``, ``adi::line``
+     - a Via2 on a part's Metal2 pin at a given height, the pin carried along its track where it falls short, and a Metal3 line joining such vias
 
 The generator draws the heads of a multi-finger device 0.21 um apart on its 0.51 um contact pitch. The GatPoly bar spans all heads from 0.07 um off the diffusion, so the only GatPoly gap left between fingers is the 0.38 um between the gate stems. Signal pins are on Metal2 tracks at x = 0.48k in cell coordinates, the vertical Metal2 grid of the kit's own flow configuration (its tracks.info puts Metal2 at a pitch of 0.48 um with no offset, and cells sit on 0.48 um sites). The tracks on the two side edges, k = 0 and k = width/0.48, stay empty. The contact pitch of 0.51 um does not match the track pitch, so a column 0.03 um off its track is drawn 0.26 um wide, evenly about the track, and the pin's centre stays on it. Metal1 tracks are horizontal at y = 0.42k.
 
@@ -109,7 +111,7 @@ LEF abstracts are written by ``lef write`` without ``-pinonly``, so each port ho
 Cells as built
 --------------
 
-The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. The resistors of that netlist on signal nets are at most 1.5 kOhm, and the larger ones lie in parallel with a path of a few tens of Ohm. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
+The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. Along a signal net the resistance of that netlist from the port to any device terminal is at most 76 Ohm (CK2_N of adi_tff_x1), small against the switches' kilohms. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +135,14 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 1 of 0.34, 1 of 0.34
      - 3.84 by 7.56
      - 29.03
-     - 1.40
+     - 1.58
+     - none in reach
+   * - adi_hsw1_x1
+     - w_n 0.34, gamma 1, fingers 1, spacing 2
+     - 1 of 0.34, 1 of 0.34
+     - 3.84 by 7.56
+     - 29.03
+     - 1.58
      - none in reach
    * - adi_flatch_x1
      - w_n 0.30, gamma 1, fingers 1, spacing 2
@@ -149,7 +158,14 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 134.27
      - 22.66
      - 0.38
+   * - adi_tff_x1
+     - its parts' records
+     - as its parts
+     - 72.96 by 7.56
+     - 551.58
+     - 135.63
+     - 0.38
 
 Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, which the LEF covers as obstructions, and in adi_sr6_x1 for S and S_N, which are part of those ports.
 
-The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 uses the lower half alone, with Y and Y_N stacked on one track. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1 (doc/cells.rst).
+The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, and adi_tff_x1 abuts eighteen switches and half switches, two of them upside down (doc/cells.rst).

@@ -9,11 +9,12 @@ adi::device p_lower pmos lower 1.26
 adi::strap n_lower 0 0
 adi::strap p_lower 0 3.78
 
-# drains share track 4, y below and y_n above the free tracks
+# drains share track 4, y in the lower half and y_n carried into the
+# empty upper half, where a row's complement lines run
 lassign [adi::column [adi::track 4] 1 n_lower] y0 y1
-adi::pin Y metal2 [expr {[adi::track 4] - 0.10}] $y0 [expr {[adi::track 4] + 0.10}] 1.60 output
+adi::pin Y metal2 [expr {[adi::track 4] - 0.10}] $y0 [expr {[adi::track 4] + 0.10}] 2.60 output
 lassign [adi::column [adi::track 4] 1 p_lower] y0 y1
-adi::pin Y_N metal2 [expr {[adi::track 4] - 0.10}] 1.90 [expr {[adi::track 4] + 0.10}] $y1 output
+adi::pin Y_N metal2 [expr {[adi::track 4] - 0.10}] $y0 [expr {[adi::track 4] + 0.10}] 4.90 output
 
 set c [adi::gate n_lower [adi::track 2]]
 adi::pin C metal2 [expr {[adi::track 2] - 0.10}] [expr {$c - 0.145}] [expr {[adi::track 2] + 0.10}] 2.10 input

@@ -405,11 +405,16 @@ proc adi::outline {caller name width} {
 }
 
 # place: an instance of a library cell with its origin at x, the cell drawn
-# first from its own layout source where this session has not drawn it
-proc adi::place {child name x} {
+# first from its own layout source where this session has not drawn it;
+# flip turns it upside down about the middle rail, so that a part drawn in
+# the lower half puts its devices in the upper half
+proc adi::place {child name x {orientation upright}} {
     variable root
     variable cell
     variable pins
+    if {$orientation ni {upright flip}} {
+        fail "place: orientation $orientation is neither upright nor flip"
+    }
     set parent $cell
     set width $adi::width
     if {![::info exists pins($child)]} {
@@ -420,9 +425,12 @@ proc adi::place {child name x} {
     load $parent
     box values $x 0 $x 0
     getcell $child child 0 0 parent $x 0
+    if {$orientation eq "flip"} {
+        upsidedown
+    }
     select clear
     identify $name
-    dict set pins($parent) @$name [list $child $x]
+    dict set pins($parent) @$name [list $child $x $orientation]
 }
 
 # promote: a pin of a placed cell becomes a port of the assembly
@@ -436,12 +444,37 @@ proc adi::promote {instance pin port direction} {
 proc adi::at {instance pin} {
     variable cell
     variable pins
-    lassign [dict get $pins($cell) @$instance] child x
+    variable height
+    lassign [dict get $pins($cell) @$instance] child x orientation
     if {![dict exists $pins($child) $pin]} {
         fail "at: $child has no pin $pin"
     }
     lassign [dict get $pins($child) $pin] layer x0 y0 x1 y1
+    if {$orientation eq "flip"} {
+        lassign [list [expr {$height - $y1}] [expr {$height - $y0}]] y0 y1
+    }
     return [list [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1 $layer]
+}
+
+# reach: a Via2 on a placed cell's metal2 pin at height y, the pin carried
+# along its track to y where it falls short; gives the track's x
+proc adi::reach {instance pin y} {
+    lassign [at $instance $pin] x0 y0 x1 y1 layer
+    if {$layer ne "metal2"} {
+        fail "reach: pin $pin of $instance is on $layer, not metal2"
+    }
+    set x [expr {($x0 + $x1) / 2.0}]
+    if {$y - 0.145 < $y0 || $y + 0.145 > $y1} {
+        route metal2 $x [expr {min($y - 0.145, $y0)}] [expr {max($y + 0.145, $y1)}]
+    }
+    via2 $x $y
+    return $x
+}
+
+# line: a metal3 wire on height y joining Via2 pads at the x given
+proc adi::line {y xs} {
+    set xs [lsort -real $xs]
+    route metal3 $y [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}]
 }
 
 # switch_half: one transmission gate of a 4.32 um switch cell, the input on

@@ -8,6 +8,7 @@ package ifneeded adi 0.1 [list apply {{dir} {
     source [file join $dir energy.tcl]
     source [file join $dir judge.tcl]
     source [file join $dir chain.tcl]
+    source [file join $dir toggle.tcl]
     source [file join $dir bench.tcl]
     package provide adi 0.1
 }} $dir]

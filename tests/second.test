@@ -93,4 +93,97 @@ test second-holder-leakage {the held state of adi_flatch_x1 leaks as its Liberty
     near [dict get $values p] $held 0.05
 } ok
 
+# loss of adi_tff_x1 per output period at 4 ns edges, which is slow against
+# R C, against R_avg V^2 / T times the sum of C^2 over the two transitions
+# of each switched net; C is the net's wiring in the RC netlist and the
+# device capacitance of the pins on it, which is a part's Liberty pin
+# capacitance less the part's own wiring on that pin, the reset's twice
+# that of adi_hsw0_x1, and a factor of 2 is outside 40%
+set loads {
+    Q {adi_esw_x1 Y adi_esw_x1 Y adi_hsw1_x1 Y adi_hsw0_x1 Y adi_hsw0_x1 Y adi_hsw0_x1 Y
+        adi_esw_x1 C adi_esw_x1 C_N adi_hsw0_x1 C_N adi_hsw0_x1 C}
+    Q_N {adi_esw_x1 Y_N adi_esw_x1 Y_N adi_hsw1_x1 Y_N adi_hsw0_x1 Y_N adi_hsw0_x1 Y_N adi_hsw0_x1 Y_N
+        adi_esw_x1 C_N adi_esw_x1 C adi_hsw0_x1 C adi_hsw0_x1 C_N}
+    QB {adi_esw_x1 Y adi_esw_x1 Y adi_hsw1_x1 Y adi_hsw0_x1 Y adi_hsw0_x1 Y adi_hsw0_x1 Y
+        adi_esw_x1 C_N adi_esw_x1 C adi_hsw0_x1 C adi_hsw0_x1 C_N}
+    QB_N {adi_esw_x1 Y_N adi_esw_x1 Y_N adi_hsw1_x1 Y_N adi_hsw0_x1 Y_N adi_hsw0_x1 Y_N adi_hsw0_x1 Y_N
+        adi_esw_x1 C adi_esw_x1 C_N adi_hsw0_x1 C_N adi_hsw0_x1 C}
+    sa {adi_esw_x1 Y adi_hsw0_x1 Y adi_esw_x1 C adi_hsw0_x1 C}
+    sa_n {adi_esw_x1 Y_N adi_hsw0_x1 Y_N adi_esw_x1 C_N adi_hsw0_x1 C_N}
+    sb {adi_esw_x1 Y adi_hsw0_x1 Y adi_esw_x1 C adi_hsw1_x1 C}
+    sb_n {adi_esw_x1 Y_N adi_hsw0_x1 Y_N adi_esw_x1 C_N adi_hsw1_x1 C_N}
+    sc {adi_esw_x1 Y adi_hsw0_x1 Y adi_esw_x1 C adi_hsw1_x1 C}
+    sc_n {adi_esw_x1 Y_N adi_hsw0_x1 Y_N adi_esw_x1 C_N adi_hsw1_x1 C_N}
+    sd {adi_esw_x1 Y adi_hsw0_x1 Y adi_esw_x1 C adi_hsw0_x1 C}
+    sd_n {adi_esw_x1 Y_N adi_hsw0_x1 Y_N adi_esw_x1 C_N adi_hsw0_x1 C_N}
+}
+
+# wiring of each net of a cell's RC netlist, a coupling capacitor counted
+# on both of its nets
+proc wiring {cell} {
+    global root
+    set result {}
+    set handle [open [file join $root build extracted $cell.spice]]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            set a [regsub {__.*} $a {}]
+            set b [regsub {__.*} $b {}]
+            if {$a ne $b} {
+                foreach net [list $a $b] {
+                    set before [expr {[dict exists $result $net] ? [dict get $result $net] : 0.0}]
+                    dict set result $net [expr {$before + $value}]
+                }
+            }
+        }
+    }
+    close $handle
+    return $result
+}
+set wiring [wiring adi_tff_x1]
+foreach part {adi_esw_x1 adi_hsw0_x1 adi_hsw1_x1} {
+    dict set part_wiring $part [wiring $part]
+}
+
+proc hand_loss {edge} {
+    global loads wiring part_wiring library vdd resistance
+    set sum 0.0
+    dict for {net pins} $loads {
+        set c [dict get $wiring $net]
+        foreach {cell pin} $pins {
+            set pin_capacitance [dict get [adi::liberty::child [adi::liberty::child $library cell $cell] pin $pin] attributes capacitance]
+            set c [expr {$c + $pin_capacitance * 1e-12 - [dict get $part_wiring $cell $pin]}]
+        }
+        set sum [expr {$sum + 2 * $c * $c}]
+    }
+    return [expr {[adi::energy::average $resistance $vdd] * $vdd * $vdd / $edge * $sum}]
+}
+
+# R(v) of the closed switch with both ends at v, 1 mV apart
+set values [simulate resistance [list \
+    ".include [file join $root build extracted adi_esw_x1.spice]" \
+    "xdut a a_n c c_n y y_n vdd vss adi_esw_x1" "vvdd vdd 0 $vdd" "vvss vss 0 0" \
+    "vc c 0 $vdd" "vc_n c_n 0 0" "va_n a_n 0 0" "va a 0 0" "ey y_ref 0 a 0 1" "vprobe y y_ref 1m" \
+    ".control" "set wr_singlescale" "dc va 0 $vdd [expr {$vdd / 60}]" \
+    "wrdata [file join $folder resistance rv.txt] i(vprobe)" "quit" ".endc" ".end"]]
+set resistance {}
+foreach row [adi::ngspice::table [file join $folder resistance rv.txt] 2 61] {
+    lappend resistance [lindex $row 0] [expr {1e-3 / abs([lindex $row 1])}]
+}
+
+set saved $argv
+set argv typ_1p20V_25C
+source [file join $root benches tff_toggle.tcl]
+set argv $saved
+lassign [run second_4ns 4e-9 forward 1] measured counted
+
+test second-tff-counts {the run of the comparison counts forward} {
+    set counted
+} 1
+test second-tff-loss {the loss per output period at 4 ns edges meets R_avg V^2 / T times the sum of C^2 within 40%} {
+    near $measured [hand_loss 4e-9] 0.4
+} ok
+test second-tff-edge {the same sum at 2 ns edges is no stand-in for 4 ns} {
+    expr {[near $measured [hand_loss 2e-9] 0.4] ne "ok"}
+} 1
+
 cleanupTests

@@ -11,10 +11,10 @@ module adi_hsw0_x1 (C, C_N, Y, Y_N);
 	bufif1 (Y_N, 1'b1, closed);
 
 	specify
-		(C => Y) = (0.3697, 0.3697);
-		(C_N => Y) = (0.3697, 0.3697);
-		(C => Y_N) = (0.5083, 0.5083);
-		(C_N => Y_N) = (0.5083, 0.5083);
+		(C => Y) = (0.371, 0.371);
+		(C_N => Y) = (0.371, 0.371);
+		(C => Y_N) = (0.502, 0.502);
+		(C_N => Y_N) = (0.502, 0.502);
 	endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,10 @@ Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit'
 |---|---|---|---|
 | adi_esw_x1 | 4 | electroid switch, Y = A and Y_N = A_N while C = 1, else both float | 4.32 by 7.56 |
 | adi_hsw0_x1 | 2 | half switch to logic 0, Y to VSS and Y_N to VDD while C = 1 | 3.84 by 7.56 |
+| adi_hsw1_x1 | 2 | half switch to logic 1, Y to VDD and Y_N to VSS while C = 1 | 3.84 by 7.56 |
 | adi_flatch_x1 | 8 | floating latch on Y and Y_N, held while D1 = 0 and D2 = 0 | 5.28 by 7.56 |
 | adi_sr6_x1 | 18 | one stage of the six-phase chain, with its latch and reset | 17.76 by 7.56 |
+| adi_tff_x1 | 52 | reversible toggle flip-flop, a quadrature divide-by-two, with its reset | 72.96 by 7.56 |
 
 Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The reference manual is in doc/.
 
@@ -25,7 +27,7 @@ Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (l
 | doc/design_review.rst | the findings of the review of the plan and what covers each |
 | doc/cells/ | datasheets, made by `make datasheets` from the last signoff run |
 
-The cells, views, benches and faults still to be built are listed in signoff/pending.
+The cells, views, benches and faults still to be built are listed in signoff/pending. The planted faults in tests/faults/ are applied to a copy of the project by the faults check of `signoff run`, which must fail the item each one names.
 
 ## Set-up
 
@@ -62,4 +64,4 @@ The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of 
 | verilog/ | functional models with generated specify blocks |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | the reference manual and the design review table |
-| tests/ | tcltest files, cases/ and fixtures/ |
+| tests/ | tcltest files, cases/, fixtures/ and the planted faults in faults/ |
