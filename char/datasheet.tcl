@@ -24,7 +24,7 @@ set sheets {
         benches {flatch_hold}
     }
     adi_tff_x1 {
-        function "Reversible dual-rail toggle flip-flop. With quadrature clocks and CK2 lagging CK1, Q moves on each rising edge of CK1 and QB on each falling edge, so both divide by two and Q leads QB by a quarter output period; with CK2 leading CK1 the sequence runs backwards. RST clears Q and QB to 0 and is released while CK1 is 0. The state sequence and reset are given in the cell list (doc/cells.rst)."
+        function "Reversible dual-rail toggle flip-flop. With quadrature clocks and CK2 lagging CK1, Q moves on each rising edge of CK1 and QB on each falling edge, so both divide by two and Q leads QB by a quarter output period. With CK2 leading CK1 the sequence runs backwards. RST clears Q and QB to 0 and is released while CK1 is 0. The state sequence and reset are given in the cell list (doc/cells.rst)."
         benches {tff_toggle}
     }
     adi_sr6_x1 {
