@@ -144,14 +144,15 @@ foreach part {adi_esw_x1 adi_hsw0_x1 adi_hsw1_x1} {
     dict set part_wiring $part [wiring $part]
 }
 
-proc hand_loss {edge} {
+proc hand_loss {edge {pins devices}} {
     global loads wiring part_wiring library vdd resistance
     set sum 0.0
-    dict for {net pins} $loads {
+    dict for {net pins_on} $loads {
         set c [dict get $wiring $net]
-        foreach {cell pin} $pins {
+        foreach {cell pin} $pins_on {
             set pin_capacitance [dict get [adi::liberty::child [adi::liberty::child $library cell $cell] pin $pin] attributes capacitance]
-            set c [expr {$c + $pin_capacitance * 1e-12 - [dict get $part_wiring $cell $pin]}]
+            set own [expr {$pins eq "devices" ? [dict get $part_wiring $cell $pin] : 0.0}]
+            set c [expr {$c + $pin_capacitance * 1e-12 - $own}]
         }
         set sum [expr {$sum + 2 * $c * $c}]
     }
@@ -181,6 +182,9 @@ test second-tff-counts {the run of the comparison counts forward} {
 } 1
 test second-tff-loss {the loss per output period at 4 ns edges meets R_avg V^2 / T times the sum of C^2 within 40%} {
     near $measured [hand_loss 4e-9] 0.4
+} ok
+test second-tff-loss-pins {the same with whole Liberty pin capacitances, the parts' own wiring counted twice} {
+    near $measured [hand_loss 4e-9 whole] 0.4
 } ok
 test second-tff-edge {the same sum at 2 ns edges is no stand-in for 4 ns} {
     expr {[near $measured [hand_loss 2e-9] 0.4] ne "ok"}
