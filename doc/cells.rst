@@ -109,7 +109,7 @@ adi_tff_x1 divides a pair of quadrature clocks by two. CK1 and CK2 are dual-rail
      - Q to logic 0, QB to logic 0
      - RST = 1
 
-The table below gives one output period with CK2 lagging CK1. An arrow marks a signal that moves during that unit, and every other entry is the level it holds through the unit. Every switch and half switch closes and opens while both of its ends are at the same level.
+The table below gives one output period with CK2 lagging CK1. An entry of rises or falls marks a signal that moves during that unit, and every other entry is the level it holds through the unit. Every switch and half switch closes and opens while both of its ends are at the same level.
 
 .. list-table::
    :header-rows: 1
