@@ -4,6 +4,8 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = adi_esw_x1 adi_hsw0_x1 adi_hsw1_x1 adi_flatch_x1 adi_sr6_x1 adi_tff_x1
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
+PYTHON_EXE ?= python3
+BLOCK = block/flow.tcl block/abstract.tcl block/stacks.tcl block/adi_block.tcl block/adi_block.v
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LIBS = $(CORNERS:%=build/lib/adi_%.lib)
@@ -11,7 +13,7 @@ MODELS = $(CELLS:%=build/verilog/%.v)
 PLACEMENT = tcl/record.tcl tcl/layout.tcl tcl/build.tcl
 CHARACTERISER = char/char.tcl char/cells.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/liberty.tcl
 
-.PHONY: all cells char views signoff datasheets test clean
+.PHONY: all cells char views signoff block datasheets test clean
 
 all: cells char
 
@@ -53,14 +55,26 @@ views: cells char
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
 
-signoff: cells char
+signoff: cells char block
 	signoff run signoff/adi.toml
+
+block: build/block/adi_block.gds
+
+# one thread and a fixed seed, so that a second run writes the same DEF
+build/block/adi_block.def: $(BLOCK) $(CELLS:%=lef/%.lef) lef/adi_site.lef
+	@mkdir -p build/block
+	PDK_ROOT=$(PDK_ROOT) openroad -threads 1 -no_init -exit block/flow.tcl >build/block/flow.log 2>&1 \
+		|| { grep '^block:\|ERROR' build/block/flow.log; exit 1; }
+	@grep '^block:' build/block/flow.log
+
+build/block/adi_block.gds: build/block/adi_block.def block/gds.py $(GDS)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) block/gds.py build/block/adi_block.def $@
 
 # datasheets read the figures of the last signoff run
 datasheets:
 	$(TCLSH) char/datasheet.tcl build/signoff/adi/spec doc/cells $(CELLS)
 
-test: cells char
+test: cells char block
 	$(TCLSH) tests/all.tcl
 
 clean:

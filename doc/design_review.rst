@@ -128,3 +128,33 @@ The first two rows carry the numbers of the review of the flip-flop, block and l
      - tff_count checks that every move of Q lies within a rising edge of CK1 and every move of QB within a falling edge, and that Q leads QB by a quarter output period.
      - The planted fault tff_clocks_exchanged (tests/faults/tff_clocks_exchanged.patch), which the faults check of ``signoff run`` applies to a copy and runs against tff_count. With it count_ok was 0 at both corners. On the schematic netlist the exchange left the loss at 8.336 fJ against 8.335.
 
+Routed block
+------------
+
+Row 17 carries the number of the review of the flip-flop, block and loop work. Rows d and e are cases met while the block was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Kit decap cells in the via bands under the power stripes break M1.b in the kit's DRC deck. The kit's core ring needs a core of 100 um or more and takes 16.5 um outside it.
+     - medium
+     - The block flow fills with sg13g2_fill_1, _2, _4 and _8 only and places no decap cell. It refuses a core under 100 um either way and keeps 20.16 um and 22.68 um between core and die.
+     - ``tests/block.test``: block-def-cells finds only the netlist's cells and kit fill cells in the routed block, and block-core-small stops the flow on a core of 99.84 um. signoff's routed check finds no violation in the kit's DRC deck on the block.
+   * - d
+     - A via stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail, across the Metal2 and Metal3 that adi_ cells carry over their middle rail and near their outer rails. pdngen reads no cell metal and the router does not report a short between fixed shapes. On the block with the kit's grid and no rule, LVS found COUNT_RST_N shorted to VDD and the kit's deck found five M2.b violations.
+     - high
+     - After detailed placement the block flow takes out every stack within 0.24 um of an adi_ outline and runs the rails on to the core ring, so that each rail keeps stacks outside the core (doc/template.rst, Blocks). Bands kept free of cells under the stripes would leave 67.2 um, less than the 72.96 um of adi_tff_x1.
+     - ``tests/block.test``: in block-band-runs, -hazard, -apart and -fed, an adi_sr6_x1 fixed across a pair of stripes loses its three stacks, no supply pad comes within 0.24 um of it and every rail keeps a stack. signoff's routed check passes DRC and LVS (512 devices) on the block, from which 20 stacks were taken out.
+   * - e
+     - A buffer, a resized cell or a tie cell on a power-clock or dual-rail net turns an adiabatic edge into a conventional one.
+     - high
+     - The block flow runs no resizer, buffering or tie insertion and stops if the database holds an instance that is neither a netlist cell of its own master nor a kit fill cell.
+     - ``tests/block.test`` (block-def-cells) on the routed block, and the LVS of signoff's routed check, where the 512 devices of the netlist's cells match.
+

@@ -169,3 +169,8 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
 Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, which the LEF covers as obstructions, and in adi_sr6_x1 for S and S_N, which are part of those ports.
 
 The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, and adi_tff_x1 abuts eighteen switches and half switches, two of them upside down (doc/cells.rst).
+
+Blocks
+------
+
+A block keeps every via stack of its supply grid 0.24 um or more from the outline of each adi_ cell, 0.24 um being the widest Metal2 to Metal5 spacing that the kit's tech LEF asks of a stack's pads. A stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail. Every cell of the library joins its two halves with Metal2 across its middle rail, and adi_flatch_x1, adi_sr6_x1 and adi_tff_x1 carry Metal2 or Metal3 within 0.32 um of the centre line of an outer rail, so a stack over a cell shorts a net to a supply or breaks the spacing rules. pdngen does not read cell metal and the detailed router reports no short between two fixed shapes, so only the block's LVS and DRC would find it. The block flow (doc/block.rst) takes such stacks out after detailed placement and runs the rails on to the core ring, where each rail keeps its stacks outside the core.

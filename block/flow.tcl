@@ -1,0 +1,235 @@
+proc fail {message} {
+    puts stderr "block: $message"
+    exit 1
+}
+
+proc need {path what} {
+    if {![file isfile $path]} {
+        fail "no $what $path"
+    }
+    return $path
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# a placement blockage in core coordinates
+proc blockage {x0 y0 x1 y1} {
+    global margin_x margin_y
+    create_blockage -region [list [expr {$margin_x + $x0}] [expr {$margin_y + $y0}] \
+        [expr {$margin_x + $x1}] [expr {$margin_y + $y1}]]
+}
+
+source block/abstract.tcl
+source block/stacks.tcl
+set_thread_count 1
+
+# settings
+set config block/adi_block.tcl
+if {[info exists ::env(BLOCK_CONFIG)]} {
+    set config $::env(BLOCK_CONFIG)
+}
+source [need $config "block settings"]
+set pdk_root /opt/pdk
+if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+    set pdk_root $::env(PDK_ROOT)
+}
+set kit [file join $pdk_root ihp-sg13g2]
+set stdcell [file join $kit libs.ref sg13g2_stdcell]
+set fillers {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
+
+# The core ring takes 16.5 um outside the core and wants a core of 100 um.
+# The margins are whole sites across and whole rows up, so that the cells'
+# Metal2 pins land on the kit's tracks.
+set margin_x 20.16
+set margin_y 22.68
+set least_core 100.0
+set double_row 7.56
+
+# widest Metal2 to Metal5 spacing of the tech LEF for a stack's pads
+set stack_clearance 0.24
+
+lassign $core core_width core_height
+if {$core_width < $least_core || $core_height < $least_core} {
+    fail "core $core_width by $core_height um is smaller than the $least_core um the core ring needs"
+}
+
+# views
+set lefs [list \
+    [need [file join $stdcell lef sg13g2_tech.lef] "kit LEF"] \
+    [need [file join $stdcell lef sg13g2_stdcell.lef] "kit LEF"] \
+    [need lef/adi_site.lef "library LEF"]]
+foreach cell $cells {
+    need lef/$cell.lef "library LEF"
+}
+set tracks_info [need [file join $kit libs.tech librelane sg13g2_stdcell tracks.info] "kit track file"]
+need $netlist "netlist"
+
+file mkdir [file join $out lef]
+foreach cell $cells {
+    if {[catch {router_abstract [read_text lef/$cell.lef]} abstract]} {
+        fail "lef/$cell.lef: $abstract"
+    }
+    set path [file join $out lef $cell.lef]
+    set handle [open $path w]
+    puts $handle $abstract
+    close $handle
+    lappend lefs $path
+}
+foreach lef $lefs {
+    read_lef $lef
+}
+
+# netlist, every cell with a LEF
+set db [ord::get_db]
+set unknown {}
+foreach {match master instance} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(} [read_text $netlist]] {
+    if {$master ni {module input output inout wire} && [$db findMaster $master] eq "NULL" && $master ni $unknown} {
+        lappend unknown $master
+    }
+}
+if {[llength $unknown]} {
+    fail "$netlist: no LEF for cell [join $unknown {, }]"
+}
+read_verilog $netlist
+if {[catch {link_design $top} message]} {
+    fail "$netlist: $message"
+}
+set block [ord::get_db_block]
+set masters [dict create]
+foreach inst [$block getInsts] {
+    dict set masters [$inst getName] [[$inst getMaster] getName]
+}
+
+# floorplan
+initialize_floorplan -site CoreSite -additional_sites DoubleCoreSite \
+    -die_area [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]] \
+    -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
+
+set tracks [dict create]
+foreach line [split [read_text $tracks_info] \n] {
+    if {[llength $line] == 4} {
+        lassign $line layer direction offset pitch
+        dict set tracks $layer $direction [list $offset $pitch]
+    }
+}
+dict for {layer directions} $tracks {
+    lassign [dict get $directions X] x_offset x_pitch
+    lassign [dict get $directions Y] y_offset y_pitch
+    make_tracks $layer -x_offset $x_offset -x_pitch $x_pitch -y_offset $y_offset -y_pitch $y_pitch
+}
+
+# fixed cells, in core coordinates, and the rows kept for them alone
+dict for {name at} $placed {
+    lassign $at x y orientation
+    place_inst -name $name -location [list [expr {$margin_x + $x}] [expr {$margin_y + $y}]] \
+        -orientation $orientation -status FIRM
+}
+set units [$block getDbUnitsPerMicron]
+foreach row $reserved {
+    set spans {}
+    dict for {name at} $placed {
+        lassign $at x y
+        if {$y == $row} {
+            lappend spans [list $x [expr {$x + [[[$block findInst $name] getMaster] getWidth] / double($units)}]]
+        }
+    }
+    set from 0
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span x0 x1
+        if {$x0 > $from} {
+            blockage $from $row $x0 [expr {$row + $double_row}]
+        }
+        set from $x1
+    }
+    if {$core_width > $from} {
+        blockage $from $row $core_width [expr {$row + $double_row}]
+    }
+}
+
+# power grid of the kit's flow configuration
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -starts_with POWER -voltage_domains CORE -pins {TopMetal1 TopMetal2}
+add_pdn_ring -grid grid -layers {TopMetal1 TopMetal2} -widths {5.0 5.0} -spacings {2.0 2.0} \
+    -core_offsets {4.5 4.5}
+add_pdn_stripe -grid grid -layer TopMetal1 -width 2.2 -pitch 75.6 -offset 13.6 -spacing 4.0 \
+    -starts_with POWER -extend_to_core_ring
+add_pdn_stripe -grid grid -layer TopMetal2 -width 2.2 -pitch 75.6 -offset 13.6 -spacing 4.0 \
+    -starts_with POWER -extend_to_core_ring
+add_pdn_connect -grid grid -layers {TopMetal1 TopMetal2}
+
+# The rails run on to the ring, as in the platform's grid of OpenROAD-flow-scripts,
+# so that each rail keeps the stacks under the ring when those over cells go.
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins -extend_to_core_ring
+add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
+pdngen
+
+# placement
+set_routing_layers -signal Metal2-Metal5
+global_placement -skip_io
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement
+detailed_placement
+check_placement -verbose
+
+# KLayout has no layer for a placement blockage in the kit's map
+foreach blockage [$block getBlockages] {
+    odb::dbBlockage_destroy $blockage
+}
+
+# stacks apart from adi_ cells
+set reach [expr {round($stack_clearance * $units)}]
+puts "block: [clear_stacks $block $reach] via stacks taken out beside adi_ cells"
+set unfed [unfed_rails $block]
+if {[llength $unfed]} {
+    fail "no via stack on the rails of [join $unfed {, }]"
+}
+
+# routing
+global_route
+detailed_route -or_seed $seed -droute_end_iter 64 -verbose 1
+set violations [detailed_route_num_drvs]
+if {$violations > 0} {
+    fail "$violations violations left after detailed routing"
+}
+
+# fill, kit fill cells only
+filler_placement $fillers
+global_connect
+check_placement -verbose
+
+# no buffer, resizer or tie cell on any net
+set foreign {}
+foreach inst [$block getInsts] {
+    set name [$inst getName]
+    set master [[$inst getMaster] getName]
+    if {[dict exists $masters $name] ? [dict get $masters $name] ne $master : $master ni $fillers} {
+        lappend foreign "$name ($master)"
+    }
+}
+if {[llength $foreign]} {
+    fail "cells the netlist does not hold: [join [lrange $foreign 0 9] {, }]"
+}
+
+write_db [file join $out $top.odb]
+write_def [file join $out $top.def]
+
+set library 0
+set area 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[string match adi_* [$master getName]]} {
+        incr library
+        set area [expr {$area + [$master getWidth] * [$master getHeight] / double($units * $units)}]
+    }
+}
+puts [format "block: %d library cells and %d fill cells, core %.2f by %.2f um, %.1f%% of it library cells" \
+    $library [expr {[llength [$block getInsts]] - $library}] $core_width $core_height \
+    [expr {100.0 * $area / ($core_width * $core_height)}]]

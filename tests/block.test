@@ -1,0 +1,257 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+source [file join $root block abstract.tcl]
+cd $root
+file mkdir build/tests
+
+# the block flow on a settings file: exit status and what it printed
+proc flow {config {pdk_root ""}} {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(BLOCK_CONFIG) $config
+    if {$pdk_root ne ""} {
+        set ::env(PDK_ROOT) $pdk_root
+    }
+    set status [catch {exec openroad -threads 1 -no_init -exit block/flow.tcl 2>@1} output]
+    unset ::env(BLOCK_CONFIG)
+    unset -nocomplain ::env(PDK_ROOT)
+    array set ::env $saved
+    return [list $status $output]
+}
+
+proc flow_message {config {pdk_root ""}} {
+    lassign [flow $config $pdk_root] status output
+    return [list $status [lsearch -all -inline [split $output \n] {block: *}]]
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# instances of a structural netlist: name, cell and pin connections
+proc netlist_instances {path} {
+    set found [dict create]
+    foreach {match cell name body} [regexp -all -inline {(adi_\w+)\s+(\w+)\s*\(([^;]*)\);} [read_file $path]] {
+        set pins [dict create]
+        foreach {pair pin net} [regexp -all -inline {\.(\w+)\((\w*)\)} $body] {
+            dict set pins $pin $net
+        }
+        dict set found $name [list $cell $pins]
+    }
+    return $found
+}
+
+# instance to cell, from the COMPONENTS of a DEF
+proc def_components {path} {
+    set text [read_file $path]
+    if {![regexp {COMPONENTS \d+ ;(.*?)END COMPONENTS} $text -> body]} {
+        error "no COMPONENTS in $path"
+    }
+    set found [dict create]
+    foreach {match name cell} [regexp -all -inline -line {^\s*- (\S+) (\S+)} $body] {
+        dict set found $name $cell
+    }
+    return $found
+}
+
+# pulse k of the chain and its complement rail, as the netlist names them
+proc pulse {k} {
+    expr {$k < 0 ? "H[expr {-$k}]" : ($k >= 16 ? "T[expr {$k - 16}]" : "s$k")}
+}
+
+proc complement {net} {
+    expr {[string match {[HT]*} $net] ? "${net}_N" : "${net}_n"}
+}
+
+# stopping cases
+test block-lef-missing {a library LEF that is missing stops the flow and is named} {
+    flow_message tests/cases/block_nolef.tcl
+} {1 {{block: no library LEF lef/adi_none_x1.lef}}}
+test block-kit-missing {a kit whose LEF is missing stops the flow and is named} {
+    flow_message tests/cases/block_band.tcl build/tests/nokit
+} {1 {{block: no kit LEF build/tests/nokit/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef}}}
+test block-cell-unknown {a netlist cell with no LEF stops the flow and is named} {
+    flow_message tests/cases/block_unknown.tcl
+} {1 {{block: tests/cases/block_unknown.v: no LEF for cell adi_nand9_x1}}}
+test block-core-small {a core under the ring's 100 um stops the flow} {
+    flow_message tests/cases/block_small.tcl
+} {1 {{block: core 99.84 by 105.84 um is smaller than the 100.0 um the core ring needs}}}
+
+# via stacks against cell metal
+set band [flow tests/cases/block_band.tcl]
+set shapes {}
+if {[lindex $band 0] == 0} {
+    set ::env(BLOCK_ODB) build/tests/block_band/block_band.odb
+    catch {exec openroad -no_init -exit tests/cases/block_stacks.tcl 2>@1} shapes
+    unset ::env(BLOCK_ODB)
+}
+set outlines [lmap line [lsearch -all -inline [split $shapes \n] {outline *}] {lrange $line 2 end}]
+
+test block-band-runs {the small case with a stage under the stripes routes} {
+    list [lindex $band 0] [lsearch -all -inline [split [lindex $band 1] \n] {block: *stacks*}]
+} {0 {{block: 3 via stacks taken out beside adi_ cells}}}
+test block-band-hazard {both stripes of a pair cross the stage, so stacks would land on its rails} {
+    set crossing {}
+    foreach line [split $shapes \n] {
+        if {[lindex $line 0] eq "stripe"} {
+            lassign $line - net x0 x1
+            foreach outline $outlines {
+                lassign $outline a0 b0 a1 b1
+                if {$x0 < $a1 && $a0 < $x1 && $net ni $crossing} {
+                    lappend crossing $net
+                }
+            }
+        }
+    }
+    list [llength $outlines] [lsort $crossing]
+} {1 {VDD VSS}}
+test block-band-apart {no pad of a supply stack comes within 0.24 um of the stage} {
+    set near {}
+    set pads 0
+    foreach line [split $shapes \n] {
+        if {[lindex $line 0] ne "pad"} {
+            continue
+        }
+        incr pads
+        lassign $line - net layer x0 y0 x1 y1
+        foreach outline $outlines {
+            lassign $outline a0 b0 a1 b1
+            set dx [expr {max(0.0, max($a0 - $x1, $x0 - $a1))}]
+            set dy [expr {max(0.0, max($b0 - $y1, $y0 - $b1))}]
+            if {hypot($dx, $dy) < 0.24 - 1e-6} {
+                lappend near "$net $layer $x0 $y0 $x1 $y1"
+            }
+        }
+    }
+    list [expr {$pads > 0}] $near
+} {1 {}}
+test block-band-fed {every rail keeps a stack to the grid} {
+    set rails {}
+    set stacks {}
+    foreach line [split $shapes \n] {
+        switch -- [lindex $line 0] {
+            rail {lappend rails [lrange $line 1 2]}
+            stack {lappend stacks [lrange $line 1 2]}
+        }
+    }
+    set unfed {}
+    foreach rail [lsort -unique $rails] {
+        if {$rail ni $stacks} {
+            lappend unfed $rail
+        }
+    }
+    list [expr {[llength $rails] > 0}] $unfed
+} {1 {}}
+
+# router abstracts
+foreach cell [library_cells] {
+    set library [dict get [adi::lef::read lef/$cell.lef] $cell]
+    set path build/tests/block_abstract_$cell.lef
+    set handle [open $path w]
+    puts $handle [router_abstract [read_file lef/$cell.lef]]
+    close $handle
+    set abstract [dict get [adi::lef::read $path] $cell]
+
+    test block-abstract-$cell-pins "$cell keeps one Metal2 column on a track for each signal pin" {
+        set wrong {}
+        dict for {pin shapes} [dict get $abstract pins] {
+            if {$pin ni {VDD VSS} && ([llength $shapes] != 1 || [lindex $shapes 0 0] ne "Metal2")} {
+                lappend wrong $pin
+            }
+        }
+        list $wrong [adi::lef::off_grid $abstract Metal2 0.48]
+    } {{} {}}
+    test block-abstract-$cell-rails "$cell keeps only full-width rails on its supply pins" {
+        set rails {}
+        foreach pin {VDD VSS} {
+            foreach shape [dict get $abstract pins $pin] {
+                lassign $shape layer x0 y0 x1 y1
+                lappend rails [format "%s %s %.2f" $pin $layer [expr {($y0 + $y1) / 2}]]
+            }
+        }
+        lsort $rails
+    } {{VDD Metal1 3.78} {VSS Metal1 0.00} {VSS Metal1 7.56}}
+    test block-abstract-$cell-metal "$cell keeps every Metal2 and Metal3 shape and obstructs its outline on Metal1" {
+        lassign [dict get $library size] width height
+        set kept [concat {*}[dict values [dict get $abstract pins]] [dict get $abstract obs]]
+        set lost {}
+        foreach shape [concat {*}[dict values [dict get $library pins]] [dict get $library obs]] {
+            lassign $shape layer x0 y0 x1 y1
+            if {$layer eq "Metal1" && $x0 >= 0 && $y0 >= 0 && $x1 <= $width && $y1 <= $height} {
+                continue
+            }
+            if {$shape ni $kept} {
+                lappend lost $shape
+            }
+        }
+        list [expr {[list Metal1 0.000 0.000 $width $height] in [dict get $abstract obs]}] $lost
+    } {1 {}}
+}
+
+# the block
+set netlist [netlist_instances block/adi_block.v]
+
+test block-netlist-cells {the block holds every row cell of the library, four counter stages and sixteen chain stages} {
+    set counts [dict create]
+    dict for {name entry} $netlist {
+        dict incr counts [lindex $entry 0]
+    }
+    list [lmap cell [library_cells] {expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}}] \
+        [dict get $counts adi_tff_x1] [dict get $counts adi_sr6_x1]
+} {{1 1 1 1 16 4} 4 16}
+test block-netlist-chain {stage i of the chain takes phases i and i+1 and its neighbours' pulses} {
+    set wrong {}
+    for {set i 0} {$i < 16} {incr i} {
+        set want [dict create PHA PH[expr {$i % 6}] PHA_N PH[expr {($i + 3) % 6}] \
+            PHB PH[expr {($i + 1) % 6}] PHB_N PH[expr {($i + 4) % 6}] RST CHAIN_RST RST_N CHAIN_RST_N]
+        foreach {pin offset} {P1 -1 P3 -3 N1 1 N3 3 L2 -2 R2 2 S 0} {
+            dict set want $pin [pulse [expr {$i + $offset}]]
+            dict set want ${pin}_N [complement [pulse [expr {$i + $offset}]]]
+        }
+        set have [lindex [dict get $netlist chain$i] 1]
+        dict for {pin net} $want {
+            if {[dict get $have $pin] ne $net} {
+                lappend wrong "chain$i.$pin"
+            }
+        }
+    }
+    set wrong
+} {}
+test block-netlist-counter {each counter stage is clocked by the outputs of the one before} {
+    set wrong {}
+    set clocks {CK1 CK1_N CK2 CK2_N}
+    for {set k 1} {$k <= 4} {incr k} {
+        set have [lindex [dict get $netlist count$k] 1]
+        set want [expr {$k == 1 ? $clocks : [list Q[expr {$k - 1}] Q[expr {$k - 1}]_N QB[expr {$k - 1}] QB[expr {$k - 1}]_N]}]
+        foreach pin $clocks net $want {
+            if {[dict get $have $pin] ne $net} {
+                lappend wrong "count$k.$pin"
+            }
+        }
+        foreach pin {RST RST_N} net {COUNT_RST COUNT_RST_N} {
+            if {[dict get $have $pin] ne $net} {
+                lappend wrong "count$k.$pin"
+            }
+        }
+    }
+    set wrong
+} {}
+
+test block-def-cells {the routed block holds the netlist's cells and kit fill cells, and nothing else} {
+    set extra {}
+    dict for {name cell} [def_components build/block/adi_block.def] {
+        if {[dict exists $netlist $name] ? [lindex [dict get $netlist $name] 0] ne $cell : ![string match sg13g2_fill_* $cell]} {
+            lappend extra "$name $cell"
+        }
+    }
+    set extra
+} {}
+test block-def-repeat {a second run with the same seed writes the same DEF} {
+    lassign [flow tests/cases/block_repeat.tcl] status output
+    list $status [expr {[read_file build/tests/block_repeat/adi_block.def] eq [read_file build/block/adi_block.def]}]
+} {0 1}
+
+cleanupTests

@@ -1,0 +1,2 @@
+source block/adi_block.tcl
+set out build/tests/block_repeat

@@ -24,6 +24,7 @@ Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (l
 | doc/characterisation.rst | how the Liberty views and specify blocks are made |
 | doc/energy.rst | the switch energy model and its proof on adi_esw_x1 |
 | doc/chain.rst | the six-phase chain bench and its results |
+| doc/block.rst | the routed block, its flow and its figures |
 | doc/design_review.rst | the findings of the review of the plan and what covers each |
 | doc/cells/ | datasheets, made by `make datasheets` from the last signoff run |
 
@@ -36,7 +37,7 @@ make
 make test
 ```
 
-`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with wire resistance and capacitance by `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. It fails when a test fails or when `signoff run` exits with a status other than 0. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`.
+`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with wire resistance and capacitance by `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make block` places and routes the block of doc/block.rst into build/block. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. It fails when a test fails or when `signoff run` exits with a status other than 0. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`.
 
 ## Tools
 
@@ -46,6 +47,7 @@ make test
 | ngspice with the kit's compiled models | characterisation and the energy bench |
 | KLayout's Python module, named by PYTHON_EXE | layout measurements in the tests |
 | tclsh with tcllib (tcltest, json) | the `adi` package and the tests |
+| OpenROAD | the routed block |
 | `signoff` | the project's sign-off |
 
 The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of this library. It checks DRC in the kit's KLayout deck, LVS, extraction, LEF, originality, abutment with kit cells, the cells' logic and Liberty, and every specification row of signoff/adi.limits.toml, which is a locked copy of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and everything not met or not built stands in signoff/pending. No tool named in the plan has been replaced by another.
@@ -57,6 +59,7 @@ The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of 
 | tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe, corners, ngspice sessions, energy references, Liberty reader and writer |
 | char/ | the characteriser and the specify generator |
 | benches/ | the sign-off benches |
+| block/ | the routed block: netlist, settings, OpenROAD flow, router abstracts, GDS and picture scripts |
 | layout/ | one layout source a cell |
 | cdl/ | one hand-written schematic a cell |
 | lef/ | committed LEF views and the DoubleCoreSite |
