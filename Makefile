@@ -12,8 +12,9 @@ LIBS = $(CORNERS:%=build/lib/adi_%.lib)
 MODELS = $(CELLS:%=build/verilog/%.v)
 PLACEMENT = tcl/record.tcl tcl/layout.tcl tcl/build.tcl
 CHARACTERISER = char/char.tcl char/cells.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/liberty.tcl
+JOBS ?= 2
 
-.PHONY: all cells char views signoff block datasheets test clean
+.PHONY: all cells char views signoff block datasheets test clean loop loop-smoke loop-ends
 
 all: cells char
 
@@ -76,6 +77,18 @@ datasheets:
 
 test: cells char block
 	$(TCLSH) tests/all.tcl
+
+# the sweep, one worker a point and no time limit; CI runs only the smoke
+loop:
+	$(TCLSH) loop/loop.tcl run -jobs $(JOBS) loop/points.tcl
+
+loop-smoke:
+	$(TCLSH) loop/loop.tcl run -engine parallel -jobs 2 -out build/loop/smoke -strict loop/smoke.tcl
+	$(TCLSH) loop/plots.tcl build/loop/smoke build/loop/smoke/figures
+
+# drc and lvs of the sweep's end points, beside the library's other cells
+loop-ends: cells
+	$(TCLSH) loop/loop.tcl signoff -out build/loop/ends loop/ends.tcl
 
 clean:
 	rm -rf build

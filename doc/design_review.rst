@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. The flip-flop's rows follow in a table of their own.
+This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. The rows of the flip-flop, the routed block and the sizing loop follow in tables of their own.
 
 .. list-table::
    :header-rows: 1
@@ -61,17 +61,17 @@ This table holds the thirteen findings of the design review of the plan and the 
      - When each point's ramps are scaled to its own RC, E = C V^2 / k ranks the points by capacitance alone. The smallest device and gamma 0.5 then win, although they dissipate more at any fixed ramp time.
      - medium
      - Every point and corner shares one absolute ramp grid, 0.25 to 16 ns in factors of two, and energy is compared at 2 ns.
-     - A loop test with two points of different size at one ramp time. The sizing loop and its tests do not exist yet, and the pending list carries them.
+     - ``tests/loop.test`` (loop-absolute-ramp, loop-scaled-ramp) measures the loop's x1 and x2 points at the typical corner. At 2 ns x2 loses 278 aJ and x1 447 aJ, while at 40 R_avg C of each point (1.17 and 2.25 ns) the integral gives x1 405 aJ and x2 478 aJ, the order this case warns of. The sweep (doc/loop.rst) uses the one grid for every point and corner.
    * - 11
      - ``signoff extract --out`` defaults to build/signoff/NAME and empties that folder first, so a second loop worker deletes the extraction folder of the first while it runs.
      - medium
      - Each point passes its own ``--out`` and ``--to``, both inside the point's run folder.
-     - A loop test that runs two points at once. It does not exist yet, and the pending list carries it.
+     - ``tests/loop.test`` (loop-extract-parallel, loop-extract-intact) extracts two records at once, each into its own folder, and finds both report folders and netlists intact at the end. Every point of ``make loop`` passes ``--out`` and ``--to`` inside its own folder.
    * - 12
      - Gamma 3 with equal finger counts gives h_n = 0.17 um and h_p = 0.51 um. That fits the 0.68 um budget but breaks Gat.d and Cnt.e against the inner leg. Fingers must be 0.30 to 0.38 um wide, so width alone only reaches gamma 0.79 to 1.27.
      - medium
      - The record procedures choose the pFET finger count, refuse any finger outside 0.30 to 0.38 um and name the band in the message.
-     - ``tests/record.test`` covers finger widths just inside and just past 0.30 and 0.38 um, a record one 5 nm grid step over the band budget, the pFET finger counts at gamma 0.5 and 3, and records refused for a missing key, a non-numeric value or a negative width. The ``signoff`` DRC at the end points of the sweep waits for the sizing loop, and the pending list carries it.
+     - ``tests/record.test`` covers finger widths just inside and just past 0.30 and 0.38 um, a record one 5 nm grid step over the band budget, the pFET finger counts at gamma 0.5 and 3, and records refused for a missing key, a non-numeric value or a negative width. ``tests/loop.test`` (loop-refused-row, loop-refused-nmos) shows a pFET width that fits no finger count and nFET fingers of 0.385 um as failed points whose reason names the band and the width. ``make loop-ends`` runs the ``signoff`` DRC and LVS on the sweep's end points, gamma 0.5 and 3 at nFET fingers of 0.34 and 0.30 um, and all four pass.
    * - 13
      - The generator draws the poly heads of a multi-finger device 0.21 um apart on a 0.51 um pitch, well under the template's gate spacing of 0.36 um.
      - medium
@@ -148,9 +148,9 @@ Row 17 carries the number of the review of the flip-flop, block and loop work. R
      - The block flow fills with sg13g2_fill_1, _2, _4 and _8 only and places no decap cell. It refuses a core under 100 um either way and keeps 20.16 um and 22.68 um between core and die.
      - ``tests/block.test``: block-def-cells finds only the netlist's cells and kit fill cells in the routed block, and block-core-small stops the flow on a core of 99.84 um. signoff's routed check finds no violation in the kit's DRC deck on the block.
    * - d
-     - A via stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail, across the Metal2 and Metal3 that adi_ cells carry over their middle rail and near their outer rails. pdngen reads no cell metal and the router does not report a short between fixed shapes. On the block with the kit's grid and no rule, LVS found COUNT_RST_N shorted to VDD and the kit's deck found five M2.b violations.
+     - A via stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail, across the Metal2 and Metal3 that the library cells carry over their middle rail and near their outer rails. pdngen reads no cell metal and the router does not report a short between fixed shapes. On the block with the kit's grid and no rule, LVS found COUNT_RST_N shorted to VDD and the kit's deck found five M2.b violations.
      - high
-     - After detailed placement the block flow takes out every stack within 0.24 um of an adi_ outline and runs the rails on to the core ring, so that each rail keeps stacks outside the core (doc/template.rst, Blocks). Bands kept free of cells under the stripes would leave 67.2 um, less than the 72.96 um of adi_tff_x1.
+     - After detailed placement the block flow takes out every stack within 0.24 um of a library cell's outline and runs the rails on to the core ring, so that each rail keeps stacks outside the core (doc/template.rst, Blocks). Bands kept free of cells under the stripes would leave 67.2 um, less than the 72.96 um of adi_tff_x1.
      - ``tests/block.test``: in block-band-runs, -hazard, -apart and -fed, an adi_sr6_x1 fixed across a pair of stripes loses its three stacks, no supply pad comes within 0.24 um of it and every rail keeps a stack. signoff's routed check passes DRC and LVS (512 devices) on the block, from which 20 stacks were taken out.
    * - e
      - A buffer, a resized cell or a tie cell on a power-clock or dual-rail net turns an adiabatic edge into a conventional one.
@@ -158,3 +158,27 @@ Row 17 carries the number of the review of the flip-flop, block and loop work. R
      - The block flow runs no resizer, buffering or tie insertion and stops if the database holds an instance that is neither a netlist cell of its own master nor a kit fill cell.
      - ``tests/block.test`` (block-def-cells) on the routed block, and the LVS of signoff's routed check, where the 512 devices of the netlist's cells match.
 
+Sizing loop
+-----------
+
+The two rows are the loop's cases of the review of the flip-flop, block and loop work, numbered 14 and 15 there. They are lettered here because the first table already uses those numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - f
+     - With only ``--out`` and ``--to`` moved, ``signoff extract`` still reads build/gds/adi_esw_x1.gds and cdl/adi_esw_x1.cdl. Every point then gets the library cell's R, C, loss and delay, only the area differs, and the Pareto set is the smallest cell. Copying each point's GDS into build/gds lets parallel workers overwrite each other.
+     - high
+     - The layout, abstract and schematic paths of adi_esw_x1 in signoff/adi.toml carry the variable root, which ``-D root=build/loop/POINT`` moves into the point's folder. A point checks that its netlist holds the finger counts and widths of its record before it simulates.
+     - ``tests/loop.test`` (loop-extract-own, loop-extract-differ, loop-extract-other). The x1 and x2 records give netlists of four nFET and four pFET fingers against eight and ten, and the x1 netlist fails the check of the x2 record. Without the variable, ``signoff extract`` refuses ``-D root`` and these tests fail.
+   * - g
+     - A worker that is killed or lost writes neither a number nor a failed row, and a Pareto set built from the rows that exist hides it.
+     - high
+     - Each point writes its rows into its own folder and renames them into place whole. Gathering fails and names every point of the list that left no rows, rows of another point, or rows other than one a corner or one failed row.
+     - ``tests/loop.test`` (loop-lost-worker, loop-lost-no-file, loop-garbled-rows, loop-corner-missing). Gathering two points of which one left no rows fails and names that point, and no points.csv is written.

@@ -173,4 +173,4 @@ The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts 
 Blocks
 ------
 
-A block keeps every via stack of its supply grid 0.24 um or more from the outline of each adi_ cell, 0.24 um being the widest Metal2 to Metal5 spacing that the kit's tech LEF asks of a stack's pads. A stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail. Every cell of the library joins its two halves with Metal2 across its middle rail, and adi_flatch_x1, adi_sr6_x1 and adi_tff_x1 carry Metal2 or Metal3 within 0.32 um of the centre line of an outer rail, so a stack over a cell shorts a net to a supply or breaks the spacing rules. pdngen does not read cell metal and the detailed router reports no short between two fixed shapes, so only the block's LVS and DRC would find it. The block flow (doc/block.rst) takes such stacks out after detailed placement and runs the rails on to the core ring, where each rail keeps its stacks outside the core.
+A block keeps every via stack of its supply grid 0.24 um or more from the outline of each library cell, 0.24 um being the widest Metal2 to Metal5 spacing that the kit's tech LEF asks of a stack's pads. A stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail. Every cell of the library joins its two halves with Metal2 across its middle rail, and adi_flatch_x1, adi_sr6_x1 and adi_tff_x1 carry Metal2 or Metal3 within 0.32 um of the centre line of an outer rail, so a stack over a cell shorts a net to a supply or breaks the spacing rules. pdngen does not read cell metal and the detailed router reports no short between two fixed shapes, so only the block's LVS and DRC would find it. The block flow (doc/block.rst) takes such stacks out after detailed placement and runs the rails on to the core ring, where each rail keeps its stacks outside the core.

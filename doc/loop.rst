@@ -1,0 +1,457 @@
+Sizing loop
+===========
+
+The sizing loop re-sizes adi_esw_x1 over a list of points, draws each point, extracts it, simulates it at both corners and keeps the Pareto set of loss, delay and area. A point is a sizing record (doc/template.rst) and a power-clock amplitude V. Every pin of the cell that sits at the upper level swings to V, which is A at its high level, C and VDD (the NWell), so V sets V_T/V_DD. C_N, A_N and VSS stay at 0 V, and Y carries a 10 fF load as in the energy bench (doc/energy.rst).
+
+Each point is one command on its own folder, build/loop/POINT/, where POINT is the record and amplitude written as w0.68-g1-f2-s2-v1.2. The command needs nothing beyond that folder and the repository, so points run in parallel, one worker a point, and gathering is a separate step.
+
+Steps of a point
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Does
+     - Writes in the point's folder
+   * - Record
+     - ``adi::record::fit`` takes the nFET finger width from the record and chooses the pFET finger count. A record that does not fit ends the point with the band and width in its reason.
+     -
+   * - Layout
+     - A Magic batch session (loop/build.tcl) in the point's folder draws the cell under the name adi_esw_x1 with the procedures of loop/layout.tcl, and writes its GDS and abstract.
+     - build/gds/adi_esw_x1.gds, lef/adi_esw_x1.lef, magic.log
+   * - Schematic
+     - cdl/adi_esw_x1.cdl with the record's total widths and finger counts on its devices. The topology stays the hand-written one.
+     - cdl/adi_esw_x1.cdl
+   * - Extraction
+     - ``signoff extract signoff/adi.toml adi_esw_x1 -D root=POINT --out POINT/signoff --to POINT/extracted``. The variable root moves the cell's layout, abstract and schematic into the folder, and --out and --to keep the logs and the netlist there. The netlist must hold the record's finger counts and widths.
+     - signoff/, extracted/adi_esw_x1.spice
+   * - Area
+     - Width times 7.56 um from the prBoundary of the GDS, read by KLayout (``adi::probe``), which also checks the rails and gate spaces of the template.
+     -
+   * - Corners
+     - One ngspice session a corner, single-threaded, on the RC netlist (below).
+     - CORNER/run.sp, run.out, rv.txt, cv.txt
+   * - Rows
+     - One row a corner, or one failed row with its reason.
+     - rows.csv
+
+A point that fails at any step leaves one failed row. It carries the record and amplitude, the wall time and the reason, and no figure. The reasons are the messages of the step, for example a record that does not fit, a failed extraction, an ngspice error or a measure that did not resolve.
+
+The corner's models, temperature and R and C corners are those of signoff/adi.limits.toml, and its supply is replaced by V.
+
+Layout of a point
+-----------------
+
+The library's switch half holds two fingers of each device on fixed Metal2 tracks, so the loop draws its points with a procedure of its own, ``adi::loop::esw``, built on the template procedures. The true rail is in the lower half and the complement in the upper half, as in adi_esw_x1.
+
+Both devices of a half start at one x, so the source and drain columns of the nFET and the pFET share x as far as the shorter device reaches. Even columns are the input and odd columns the output. Each column is a Metal2 strip from its pads to a Metal1 bus of its net, 0.77 um from the nFET fingers for the output and from the pFET fingers for the input, which keeps M1.b to the gate vias and leaves 0.42 um between the buses. A net with a single column has no bus. C runs on the last Metal2 track at least 0.45 um left of the first column, C_N on the first track at least 0.45 um right of the last column.
+
+The rings reach one diffusion space past the wider device, and the cell is the least whole number of 0.48 um sites that keeps 0.54 um from each ring to the side edges and a free track right of C_N. The x1 record therefore gives a cell 3.84 um wide, one site narrower than the library's adi_esw_x1. A point's abstract serves only the sign-off of the end points, and its pins are not all on the router's grid.
+
+Measurements
+------------
+
+All figures of a corner come from one ngspice session with ``alterparam`` and ``reset`` between its analyses. Ramp times lie on one absolute grid shared by every point and corner, 0.25, 0.5, 1, 2, 4, 8 and 16 ns. A grid scaled to each point's own RC would rank points by capacitance alone, because the loss at a fixed multiple of RC is C V^2 over that multiple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method
+   * - R(v)
+     - DC sweep of A from 0 to V in 61 points, Y held 1 mV above A through a 1 mOhm link. R is 1 mV over the current.
+   * - C(v)
+     - A and Y driven by one 200 ns ramp. C is the current into Y over dv/dt.
+   * - R_avg, C_avg
+     - Swing averages of R(v) and C(v).
+   * - Static dissipation
+     - The power of every source at the operating points with A at 0 and at V, Y left to the switch.
+   * - Loss per edge
+     - One cycle of A a ramp time and shape, linear or sine (256 segments an edge): half the energy balance of every source at reltol 1e-6, less the static dissipation for the time spent at each level.
+   * - Hold
+     - The ramp time or 100 R_rail C_avg, whichever is longer, where R_rail is the larger of R(0) and R(V). The rail value sets the tail of the settling. The swing average would make the holds at 0.6 V nearly fifty times longer.
+   * - Settling
+     - Y must lie within 0.1% of V of its level at the end of both holds of every cycle, or the point fails.
+   * - Delay
+     - From 50% of A to 50% of Y on the 2 ns linear ramp, the slower of the rising and the falling edge.
+
+The hold is worked out inside the session from R(0), R(V) and C_avg, which the session has measured by then.
+
+Rows
+----
+
+A point writes build/loop/POINT/rows.csv. Gathering writes the rows of all points into build/loop/points.csv in the order of the point list, and the Pareto set into build/loop/pareto.csv with the same columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Holds
+   * - point, corner, status
+     - the point's name, the corner (empty in a failed row), ok or failed
+   * - w_n, gamma, fingers, spacing, amplitude_v
+     - the record and the amplitude in V
+   * - n_fingers, h_n_um, p_fingers, h_p_um
+     - finger counts and widths of the fitted record
+   * - width_um, area_um2
+     - cell width and area from the layout
+   * - r_avg_kohm, c_avg_ff
+     - swing averages of R(v) and C(v)
+   * - delay_ps, delay_rise_ps, delay_fall_ps
+     - the slower edge's delay and both delays
+   * - linear_0.25ns to linear_16ns, sine_0.25ns to sine_16ns
+     - loss per edge in aJ at each ramp time and shape
+   * - seconds
+     - wall time of the whole point
+   * - reason
+     - why a failed point failed
+
+Gathering fails, and names every such point, when a point of the list left no rows.csv, or rows that do not belong to its name, or rows other than one a corner or one failed row. A worker that was killed or lost therefore cannot drop out of the Pareto set unseen. A failed row is a result and is gathered.
+
+Pareto set
+----------
+
+A point is in the Pareto set when no other point with figures at the typical corner (typ_1p20V_25C) is as good on all three of the loss at 2 ns on a linear ramp, the delay and the area, and better on one. Points equal on all three all stay. Failed points carry no figures and are never picked, and a points file that is missing or garbled fails the pick.
+
+Point lists
+-----------
+
+A point list is a Tcl file that sets ``points`` to a list of dicts with the keys w_n, gamma, fingers, spacing and amplitude. It is read in a safe interpreter, and a key that is missing, a value that is not a number or a point listed twice fails the list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - List
+     - Points
+   * - loop/points.tcl
+     - the sweep: gamma 0.5, 0.75, 1, 1.25, 1.5, 1.75, 2, 2.5 and 3, w_n of the x1, x2 and x4 drives (0.68, 1.36 and 2.72 um) at nFET fingers of 0.34 um and the x4 drive also at nine fingers of 0.30 um, amplitudes 0.6, 0.8, 1.0, 1.2 and 1.5 V, spacing 2, 180 points
+   * - loop/smoke.tcl
+     - x1 at gamma 1 and x2 at gamma 1.25, each at 0.8 and 1.2 V
+   * - loop/ends.tcl
+     - the sweep's end points, gamma 0.5 and 3 at the widest (0.34 um) and narrowest (0.30 um) nFET fingers
+
+Gamma comes mostly from finger counts, because both finger widths must lie between 0.30 and 0.38 um. Beside two nFET fingers of 0.34 um a pFET finger may be 0.30 to 0.34 um wide, so gamma 0.75 and 1.25 fit no pFET finger count at the x1 drive. These ten points of the sweep are failed points that name the pmos band and the width.
+
+Running the loop
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Does
+   * - ``make loop JOBS=N``
+     - the sweep with N local workers into build/loop, then gathering and the Pareto set
+   * - ``make loop-smoke``
+     - the smoke list through GNU parallel with two job slots into build/loop/smoke, failing unless each of the four points has figures at both corners, and its figures drawn into build/loop/smoke/figures
+   * - ``make loop-ends``
+     - the end points drawn into build/loop/ends and judged by ``signoff run signoff/adi.toml -D root=POINT --only drc,lvs``
+   * - ``tclsh loop/loop.tcl run -jobs N -engine local|parallel -out DIR LIST``
+     - any list, by local workers or by GNU parallel; ``-strict`` fails unless every point has figures at every corner
+   * - ``tclsh loop/loop.tcl commands -out DIR LIST``
+     - writes DIR/commands.txt, one point command a line
+   * - ``tclsh loop/loop.tcl gather -out DIR LIST``
+     - gathering and the Pareto set only
+   * - ``tclsh loop/plots.tcl RUN FIGURES``
+     - the figures of a run as SVG through gnuplot, and RUN/report.txt with the tables below
+
+The sweep has no time limit. The environment carries PDK_ROOT and PYTHON_EXE as for ``make``, and ADI_LOOP_CONFIG may name a configuration other than signoff/adi.toml for the extractions and the end points. A point command is ``tclsh loop/point.tcl build/loop/POINT w_n 0.68 gamma 1 fingers 2 spacing 2 amplitude 1.2``, run from the repository. It exits 0 once its rows are written, failed or not.
+
+Several hosts
+-------------
+
+For more than one machine the point commands go to GNU parallel or to a Slurm array, and gathering follows once every command has ended. Both forms need the repository on a file system that every host shares, at the same path, with the tools, PDK_ROOT and PYTHON_EXE of this machine. Neither form was run here.
+
+With GNU parallel over ssh, four job slots on each of two hosts::
+
+   tclsh loop/loop.tcl commands loop/points.tcl
+   parallel --sshlogin 4/host1,4/host2 --workdir "$PWD" --env PDK_ROOT --env PYTHON_EXE \
+       :::: build/loop/commands.txt
+   tclsh loop/loop.tcl gather loop/points.tcl
+
+With Slurm, one array task a point::
+
+   tclsh loop/loop.tcl commands loop/points.tcl
+   sbatch --array=1-$(wc -l < build/loop/commands.txt) --cpus-per-task=1 \
+       --wrap 'sed -n "${SLURM_ARRAY_TASK_ID}p" build/loop/commands.txt | sh'
+   tclsh loop/loop.tcl gather loop/points.tcl
+
+Results of the sweep
+--------------------
+
+The figures below come from one run of the sweep on this machine, ``tclsh loop/loop.tcl run -jobs 4 loop/points.tcl`` as ``make loop JOBS=4`` runs it, started at 2026-12-20T12:18:22 (build/loop/sweep.txt) on commit fad9871 with the loop's files beside it. Its extractions read a copy of signoff/adi.toml that carries the variable root, named by ADI_LOOP_CONFIG. Its two failed points of x4 at nine fingers and gamma 1.75 and 2 at 0.6 V were run again after the sweep, because their reason then read only that the extraction had exited with an error. The figures were drawn by ``tclsh loop/plots.tcl build/loop doc/loop``, which also writes the tables of this section into build/loop/report.txt.
+
+Of the 180 points, 160 have figures at both corners and 20 failed. Ten are the x1 records at gamma 0.75 and 1.25, which fit no pFET finger count. The other ten are x4 at nine fingers and gamma 1.75 and 2, whose pFET fingers of 0.365 um the kit's generator draws 0.37 um wide, which LVS refuses. ``adi::record::fit`` snaps finger widths to a 5 nm grid, and no other record of the sweep lands on an odd 5 nm step.
+
+The optimum gamma is the gamma of least loss at 2 ns on a linear ramp among the points of one drive and amplitude. At x4 it lies at eight fingers at every amplitude and corner.
+
+.. list-table:: Optimum gamma
+   :header-rows: 1
+
+   * - Amplitude (V)
+     - x1, typ
+     - x2, typ
+     - x4, typ
+     - x1, slow
+     - x2, slow
+     - x4, slow
+   * - 0.6
+     - 3
+     - 2.5
+     - 1.25
+     - 3
+     - 2.5
+     - 1.25
+   * - 0.8
+     - 3
+     - 2.5
+     - 1.5
+     - 3
+     - 3
+     - 1.75
+   * - 1.0
+     - 3
+     - 3
+     - 1.75
+     - 3
+     - 3
+     - 1.75
+   * - 1.2
+     - 3
+     - 3
+     - 1.75
+     - 3
+     - 3
+     - 1.75
+   * - 1.5
+     - 3
+     - 3
+     - 1.75
+     - 3
+     - 3
+     - 1.75
+
+The electroid paper finds its optimum at a gamma of about 1.15 for a sine ramp into a fixed load (section II(a), Fig. 3). Its figure includes the energy of driving the gates, which this bench holds at DC and does not count. With the bench's 10 fF load, the load makes most of C at x1 and x2, so pFET width lowers R at little cost, and the optimum lies at the top of the sweep or, for x2 below 1.0 V, one step under it. Only at x4 does the switch's own capacitance set the optimum well inside the sweep, and there the loss changes by less than 3% between gamma 1.25 and 2.
+
+.. list-table:: Loss per edge at 2 ns at the optimum gamma, typ_1p20V_25C
+   :header-rows: 1
+
+   * - Amplitude (V)
+     - V_T/V at V_T = 0.45 V
+     - x1 (aJ)
+     - x2 (aJ)
+     - x4 (aJ)
+     - x1 R_avg (kOhm)
+     - x1 loss over C_avg V^2
+   * - 0.6
+     - 0.75
+     - 1090.2
+     - 1040.8
+     - 1031.4
+     - 377.5
+     - 0.244
+   * - 0.8
+     - 0.56
+     - 781.4
+     - 648.6
+     - 592.6
+     - 35.68
+     - 0.098
+   * - 1.0
+     - 0.45
+     - 469.6
+     - 356.9
+     - 309.8
+     - 6.853
+     - 0.037
+   * - 1.2
+     - 0.38
+     - 315.5
+     - 233.9
+     - 202.5
+     - 2.803
+     - 0.017
+   * - 1.5
+     - 0.30
+     - 251.9
+     - 189.1
+     - 166.9
+     - 1.411
+     - 0.0089
+
+The least loss at every drive and at both corners is at 1.5 V, the top of the sweep and the largest drain-source voltage of the lv devices. A switch of constant R would lose C V^2 (R C/T), which falls with V squared, but here the loss grows at every step down in amplitude because R_avg grows faster. The loss over C_avg V^2 doubles from 1.5 to 1.2 V and again from 1.2 to 1.0 V, where V_T/V reaches 0.45, and grows about 2.5 times at each step below. At 0.6 V the switch barely conducts at mid-swing, all three drives lose 1.03 to 1.09 fJ an edge, and the edge at 2 ns is no longer adiabatic. At the slow corner the losses at the optimum are 8 to 10% higher at 0.8 V, 19% at 1.0 V and 25 to 28% at 1.2 and 1.5 V. At 0.6 V they are only 1% higher, because the higher temperature lowers V_T.
+
+.. figure:: loop/amplitude.svg
+
+   Loss per edge at 2 ns against amplitude, each drive at its optimum gamma, typ_1p20V_25C.
+
+All fifteen points of the Pareto set are at 1.5 V, where loss and delay are least for every record. The set runs from the x1 record at gamma 1, the smallest cell, to x4 at gamma 3 with nine fingers, the fastest.
+
+.. list-table:: Pareto set, typ_1p20V_25C, 1.5 V
+   :header-rows: 1
+
+   * - Point
+     - Fingers (n, p)
+     - Width (um)
+     - Loss at 2 ns (aJ)
+     - Delay (ps)
+     - Area (um2)
+   * - w2.72-g1.75-f8-s2-v1.5
+     - 8, 14
+     - 10.08
+     - 166.93
+     - 14.19
+     - 76.20
+   * - w2.72-g1.5-f8-s2-v1.5
+     - 8, 12
+     - 9.12
+     - 167.66
+     - 14.73
+     - 68.95
+   * - w2.72-g2-f8-s2-v1.5
+     - 8, 16
+     - 11.04
+     - 168.03
+     - 13.73
+     - 83.46
+   * - w2.72-g1.25-f8-s2-v1.5
+     - 8, 10
+     - 8.16
+     - 170.54
+     - 15.35
+     - 61.69
+   * - w2.72-g2.5-f9-s2-v1.5
+     - 9, 18
+     - 12.00
+     - 173.00
+     - 13.07
+     - 90.72
+   * - w2.72-g1.5-f9-s2-v1.5
+     - 9, 11
+     - 8.64
+     - 175.00
+     - 15.03
+     - 65.32
+   * - w2.72-g1-f8-s2-v1.5
+     - 8, 8
+     - 7.20
+     - 177.17
+     - 16.10
+     - 54.43
+   * - w2.72-g1.25-f9-s2-v1.5
+     - 9, 9
+     - 7.68
+     - 178.54
+     - 15.65
+     - 58.06
+   * - w2.72-g3-f9-s2-v1.5
+     - 9, 22
+     - 14.40
+     - 180.72
+     - 12.65
+     - 108.86
+   * - w1.36-g1.5-f4-s2-v1.5
+     - 4, 6
+     - 6.24
+     - 205.44
+     - 23.04
+     - 47.17
+   * - w1.36-g1.75-f4-s2-v1.5
+     - 4, 7
+     - 6.72
+     - 206.11
+     - 22.25
+     - 50.80
+   * - w1.36-g1.25-f4-s2-v1.5
+     - 4, 5
+     - 5.76
+     - 224.65
+     - 24.95
+     - 43.55
+   * - w1.36-g1-f4-s2-v1.5
+     - 4, 4
+     - 5.28
+     - 232.84
+     - 26.18
+     - 39.92
+   * - w0.68-g1.5-f2-s2-v1.5
+     - 2, 3
+     - 4.80
+     - 320.59
+     - 40.71
+     - 36.29
+   * - w0.68-g1-f2-s2-v1.5
+     - 2, 2
+     - 3.84
+     - 361.29
+     - 46.58
+     - 29.03
+
+.. figure:: loop/pareto.svg
+
+   Loss per edge at 2 ns against delay, every point with figures and the Pareto set, typ_1p20V_25C.
+
+.. figure:: loop/ramps.svg
+
+   Loss per edge against ramp time on a linear ramp for the points of the Pareto set, typ_1p20V_25C.
+
+From 0.5 to 4 ns the loss of every Pareto point falls as 1/T within 3%, and the order of the set by loss is the same at every ramp time from 0.25 to 4 ns. At 0.25 ns the x1 points lose up to 8% less than 1/T predicts, because the ramp approaches their RC. At 16 ns the x4 points read up to 16% under 1/T. The leakage of x4 at gamma 2, 0.74 nW with A low and 0.57 nW with A high, makes 60% of its cycle balance there, and the static dissipation taken off at the two levels also stands for the ramps. At 2 ns it makes 2% of the balance.
+
+Wall time
+---------
+
+The sweep took 6081 s with four local workers, on a machine of eight cores that ran other simulations beside it. A point with figures took 42 to 370 s, 146 s at the median and 23791 s in all. A refused record fails in under 0.1 s and a failed extraction in about 3 s. Time grows with the cell and at 0.6 V, where the holds are longest.
+
+.. list-table:: Mean wall time of a point with figures (s)
+   :header-rows: 1
+
+   * - Drive
+     - 0.6 V
+     - 0.8 V
+     - 1.0 V
+     - 1.2 V
+     - 1.5 V
+   * - x1
+     - 143
+     - 71
+     - 56
+     - 59
+     - 58
+   * - x2
+     - 162
+     - 108
+     - 98
+     - 91
+     - 105
+   * - x4
+     - 243
+     - 192
+     - 190
+     - 186
+     - 188
+
+``make loop-smoke`` took 122 s for its four points with two GNU parallel job slots, and ``make loop-ends`` about 100 s for the four end points.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Covers
+   * - ``tests/pareto.test``
+     - a set worked by hand, ties on all three objectives, each objective worse alone and each trade of one objective for the next in both orders, a point that loses on all three, a failed point, and missing or garbled points files, which fail
+   * - ``tests/loop.test``
+     - the point lists and their garbled forms, cell widths, the point's schematic, records just past the finger limits as failed rows, both engines on a short list (GNU parallel with two job slots), a worker that left no rows, two records extracted at once into intact folders with netlists of their own finger counts and widths, the loss at 16 ns against C V^2 (R_avg C/T) within 25%, and x1 against x2 at one absolute ramp time and at ramps scaled to their own RC
+   * - ``tests/record.test``
+     - finger widths just inside and just past 0.30 and 0.38 um (record-nfinger-min-inside, record-nfinger-min-past, record-nfinger-max-inside, record-nfinger-max-past and the four record-pfinger cases)
+   * - ``make loop-smoke``
+     - four points through GNU parallel, each with figures at both corners, and their figures
+   * - ``make loop-ends``
+     - ``signoff`` DRC and LVS of the four end points
+   * - fault pareto_inverted
+     - tests/faults/pareto_inverted.patch keeps the dominated points, and the faults check of ``signoff run`` must see ``tclsh loop/check.tcl tests/pareto.test tests/loop.test`` fail
+
+``loop/check.tcl`` runs test files and exits 1 when a test fails or a file prints no count.

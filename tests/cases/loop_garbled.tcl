@@ -1,0 +1,4 @@
+set points {
+    {w_n 0.68 gamma 1 fingers 2 spacing 2 amplitude 1.2}
+    {w_n 0.68 gamma high fingers 2 spacing 2 amplitude 1.2}
+}

@@ -1,0 +1,4 @@
+set points {
+    {w_n 0.68 gamma 1 fingers 2 spacing 2 amplitude 1.2}
+    {amplitude 1.2 spacing 2 fingers 2 gamma 1.0 w_n 0.68}
+}

@@ -24,6 +24,7 @@ Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (l
 | doc/characterisation.rst | how the Liberty views and specify blocks are made |
 | doc/energy.rst | the switch energy model and its proof on adi_esw_x1 |
 | doc/chain.rst | the six-phase chain bench and its results |
+| doc/loop.rst | the sizing loop, its point lists, runs on one or several hosts, and the results of the sweep |
 | doc/block.rst | the routed block, its flow and its figures |
 | doc/design_review.rst | the findings of the review of the plan and what covers each |
 | doc/cells/ | datasheets, made by `make datasheets` from the last signoff run |
@@ -37,7 +38,7 @@ make
 make test
 ```
 
-`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with wire resistance and capacitance by `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make block` places and routes the block of doc/block.rst into build/block. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. It fails when a test fails or when `signoff run` exits with a status other than 0. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`.
+`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with wire resistance and capacitance by `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make block` places and routes the block of doc/block.rst into build/block. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. It fails when a test fails or when `signoff run` exits with a status other than 0. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs, runs the loop's smoke run and the sign-off of its end points (`make loop-smoke loop-ends`) and then runs `make test`. The full sweep of the sizing loop is `make loop JOBS=N`, with N workers, and is not run by CI.
 
 ## Tools
 
@@ -46,7 +47,9 @@ make test
 | Magic with the kit's ihp-sg13g2.magicrc | layout from the layout sources, GDS and LEF |
 | ngspice with the kit's compiled models | characterisation and the energy bench |
 | KLayout's Python module, named by PYTHON_EXE | layout measurements in the tests |
-| tclsh with tcllib (tcltest, json) | the `adi` package and the tests |
+| tclsh with tcllib (tcltest, json, csv) | the `adi` package and the tests |
+| GNU parallel (Debian's parallel) | the loop's smoke run, and its points on several hosts |
+| gnuplot (Debian's gnuplot-nox) | the loop's figures |
 | OpenROAD | the routed block |
 | `signoff` | the project's sign-off |
 
@@ -56,7 +59,8 @@ The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of 
 
 | Folder | Holds |
 |---|---|
-| tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe, corners, ngspice sessions, energy references, Liberty reader and writer |
+| tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe, corners, ngspice sessions, energy references, Liberty reader and writer, loop points and the Pareto pick |
+| loop/ | the sizing loop, its point lists, its layout procedure and the generator of its figures |
 | char/ | the characteriser and the specify generator |
 | benches/ | the sign-off benches |
 | block/ | the routed block: netlist, settings, OpenROAD flow, router abstracts, GDS and picture scripts |
