@@ -22,14 +22,6 @@ set vdd [dict get $setup vdd]
 set folder [dict get $setup folder]
 set includes [adi::bench::includes $setup]
 
-proc pwl {points} {
-    set lines {}
-    foreach {t v} $points {
-        lappend lines [format "+ %.8g %.6g" $t $v]
-    }
-    return "pwl(\n[join $lines \n]\n+ )"
-}
-
 # trapezoidal phase j: rises in step j, high two steps, falls in step j+3
 proc trapezoid {j stop} {
     global step vdd
@@ -43,7 +35,7 @@ proc trapezoid {j stop} {
         }
     }
     lappend points [expr {$stop + $step}] [lindex $points end]
-    return [pwl $points]
+    return [adi::bench::pwl $points]
 }
 
 # sine phase j, whose rising half crosses the middle in the middle of step j
@@ -56,7 +48,7 @@ proc sine {j stop} {
         set t [expr {$k * $step / $sine_segments}]
         lappend points $t [expr {0.5 * $vdd * (1 + sin(2 * $pi * ($t / $step - $j - 0.5) / 6))}]
     }
-    return [pwl $points]
+    return [adi::bench::pwl $points]
 }
 
 # an ideal pulse of the chain's shape for each launch: rises in step k
@@ -71,7 +63,7 @@ proc pulse {k stop complement launches} {
         lappend points $up $low [expr {$up + $step}] $high $down $high [expr {$down + $step}] $low
     }
     lappend points [expr {$stop + $step}] $low
-    return [pwl $points]
+    return [adi::bench::pwl $points]
 }
 
 proc node {k} {
@@ -88,8 +80,8 @@ proc deck {name shape initial launches reset stop} {
     }
     if {$reset} {
         set release [expr {$start - 2 * $step}]
-        lappend lines "vrst rst 0 [pwl [list 0 $vdd $release $vdd [expr {$release + $step}] 0]]"
-        lappend lines "vrst_n rst_n 0 [pwl [list 0 0 $release 0 [expr {$release + $step}] $vdd]]"
+        lappend lines "vrst rst 0 [adi::bench::pwl [list 0 $vdd $release $vdd [expr {$release + $step}] 0]]"
+        lappend lines "vrst_n rst_n 0 [adi::bench::pwl [list 0 0 $release 0 [expr {$release + $step}] $vdd]]"
     } else {
         lappend lines "vrst rst 0 0" "vrst_n rst_n 0 $vdd"
     }

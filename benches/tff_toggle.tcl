@@ -29,14 +29,6 @@ set vdd [dict get $setup vdd]
 set folder [dict get $setup folder]
 set includes [adi::bench::includes $setup]
 
-proc pwl {points} {
-    set lines {}
-    foreach {t v} $points {
-        lappend lines [format "+ %.8g %.6g" $t $v]
-    }
-    return "pwl(\n[join $lines \n]\n+ )"
-}
-
 # CK1 at whole edge u of the switch table
 proc level {u} {
     set phase [expr {$u % 8}]
@@ -61,7 +53,7 @@ proc rail {name complement first direction unit} {
         }
         lappend points [expr {($resume + $u - $first) * $unit}] [expr {$high * $vdd}]
     }
-    return [pwl $points]
+    return [adi::bench::pwl $points]
 }
 
 proc deck {name unit direction first} {
@@ -69,8 +61,8 @@ proc deck {name unit direction first} {
     set stop [expr {($resume + $length) * $unit}]
     set lines [list "* tff_toggle $name" $header {*}$includes \
         "vvdd vdd 0 $vdd" "vvss vss 0 0" \
-        "vrst rst 0 [pwl [list 0 0 [expr {($asserted - 1) * $unit}] 0 [expr {$asserted * $unit}] $vdd [expr {$release * $unit}] $vdd [expr {($release + 1) * $unit}] 0]]" \
-        "vrst_n rst_n 0 [pwl [list 0 $vdd [expr {($asserted - 1) * $unit}] $vdd [expr {$asserted * $unit}] 0 [expr {$release * $unit}] 0 [expr {($release + 1) * $unit}] $vdd]]"]
+        "vrst rst 0 [adi::bench::pwl [list 0 0 [expr {($asserted - 1) * $unit}] 0 [expr {$asserted * $unit}] $vdd [expr {$release * $unit}] $vdd [expr {($release + 1) * $unit}] 0]]" \
+        "vrst_n rst_n 0 [adi::bench::pwl [list 0 $vdd [expr {($asserted - 1) * $unit}] $vdd [expr {$asserted * $unit}] 0 [expr {$release * $unit}] 0 [expr {($release + 1) * $unit}] $vdd]]"]
     foreach clock {ck1 ck2} {
         lappend lines "v$clock $clock 0 [rail $clock 0 $first $direction $unit]"
         lappend lines "v${clock}_n ${clock}_n 0 [rail $clock 1 $first $direction $unit]"

@@ -56,3 +56,12 @@ proc adi::bench::setup {name arguments cells} {
 proc adi::bench::includes {setup} {
     return [lmap path [dict get $setup netlists] {string cat ".include " $path}]
 }
+
+# pwl: a source value from a flat list of times and levels, one pair a line
+proc adi::bench::pwl {points} {
+    set lines {}
+    foreach {t v} $points {
+        lappend lines [format "+ %.8g %.6g" $t $v]
+    }
+    return "pwl(\n[join $lines \n]\n+ )"
+}

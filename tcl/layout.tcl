@@ -500,3 +500,37 @@ proc adi::switch_half {half input output} {
 
     return [list [gate n_$half [track 2]] [gate p_$half [track 6]]]
 }
+
+# half_switch: a half switch in the lower half of a 3.84 um cell, one nfet
+# from its low pin to VSS and one pfet from its high pin to VDD, sources on
+# the even columns; the low pin stays in the lower half and the high pin is
+# carried on the same track into the empty upper half, where an assembly's
+# complement lines run
+proc adi::half_switch {low high} {
+    variable fitted
+    set fingers [dict get $fitted n_fingers]
+    set right [expr {$fingers > 1 ? 3.30 : 2.79}]
+    ring ptap lower 0.54 $right
+    ring ntap lower 0.54 $right
+    device n_lower nmos lower 1.26
+    device p_lower pmos lower 1.26
+
+    # sources to the rails
+    for {set index 0} {$index <= $fingers} {incr index 2} {
+        strap n_lower $index 0
+        strap p_lower $index 3.78
+    }
+
+    # drains on track 4
+    lassign [column [track 4] 1 n_lower] y0 y1
+    pin $low metal2 [expr {[track 4] - 0.10}] $y0 [expr {[track 4] + 0.10}] 2.60 output
+    lassign [column [track 4] 1 p_lower] y0 y1
+    pin $high metal2 [expr {[track 4] - 0.10}] $y0 [expr {[track 4] + 0.10}] 4.90 output
+
+    # gates, the pfet's beside its last source column
+    set c [gate n_lower [track 2]]
+    pin C metal2 [expr {[track 2] - 0.10}] [expr {$c - 0.145}] [expr {[track 2] + 0.10}] 2.10 input
+    set side [expr {$fingers > 1 ? 6 : 5}]
+    set cn [gate p_lower [track $side]]
+    pin C_N metal2 [expr {[track $side] - 0.10}] 1.60 [expr {[track $side] + 0.10}] [expr {$cn + 0.145}] input
+}
