@@ -65,26 +65,8 @@ set lines [list [circuit] "va a 0 pwl(0 0 10n 0 [format %g [expr {10e-9 + $slow}
     "tran 0.5n [format %g [expr {10e-9 + $slow}]] 0 0.5n" \
     "let charge = -i(vy)" "wrdata [file join $folder c cv.txt] v(y) charge" "quit" ".endc" ".end"]
 session c $lines
-set capacitance {}
-set slope [expr {$vdd / $slow}]
-set last -1
-foreach row [table [file join $folder c cv.txt] 3] {
-    lassign $row time v current
-    if {$time < 11e-9 || $v <= $last} {
-        continue
-    }
-    lappend capacitance $v [expr {$current / $slope}]
-    set last $v
-}
-# the first and last samples stand for the rails
-if {[llength $capacitance] < 8} {
-    fail "too few samples of C(v)"
-}
-if {[lindex $capacitance 0] > 0} {
-    set capacitance [list 0.0 [lindex $capacitance 1] {*}$capacitance]
-}
-if {[lindex $capacitance end-1] < $vdd} {
-    lappend capacitance $vdd [lindex $capacitance end]
+if {[catch {adi::energy::capacitance [table [file join $folder c cv.txt] 3] [expr {$vdd / $slow}] $vdd 11e-9 8} capacitance]} {
+    fail $capacitance
 }
 
 set r_avg [adi::energy::average $resistance $vdd]

@@ -29,6 +29,31 @@ proc adi::energy::curve {name samples swing} {
     }
 }
 
+# capacitance: C(v) from rows of time, v and the charging current of a node
+# driven by a slow ramp of the given slope, taken once v has risen past
+# every earlier sample after start and while it is below the swing; the
+# first and last samples stand for the rails, and fewer than least fail
+proc adi::energy::capacitance {rows slope swing start least} {
+    set samples {}
+    set last -1
+    foreach row $rows {
+        lassign $row time v current
+        if {$time < $start || $v <= $last || $v >= $swing} {
+            continue
+        }
+        lappend samples $v [expr {$current / $slope}]
+        set last $v
+    }
+    if {[llength $samples] < 2 * $least} {
+        fail "[expr {[llength $samples] / 2}] samples of C(v), fewer than $least"
+    }
+    if {[lindex $samples 0] > 0} {
+        set samples [list 0.0 [lindex $samples 1] {*}$samples]
+    }
+    lappend samples $swing [lindex $samples end]
+    return $samples
+}
+
 # at: linear interpolation of a sampled curve
 proc adi::energy::at {samples v} {
     set previous_v [lindex $samples 0]

@@ -352,26 +352,8 @@ proc adi::loop::curves {folder amplitude} {
         lappend resistance $step [expr {1e-3 / abs($current)}]
         incr k
     }
-    set capacitance {}
-    set slope [expr {$amplitude / $slow_ramp}]
-    set last -1
-    foreach row [adi::ngspice::table [file join $folder cv.txt] 3] {
-        lassign $row time v current
-        if {$time < 11e-9 || $v <= $last || $v >= $amplitude} {
-            continue
-        }
-        lappend capacitance $v [expr {$current / $slope}]
-        set last $v
-    }
-
-    # the first and last samples stand for the rails
-    if {[llength $capacitance] < 16} {
-        fail "too few samples of C(v) in $folder"
-    }
-    if {[lindex $capacitance 0] > 0} {
-        set capacitance [list 0.0 [lindex $capacitance 1] {*}$capacitance]
-    }
-    lappend capacitance $amplitude [lindex $capacitance end]
+    set capacitance [adi::energy::capacitance [adi::ngspice::table [file join $folder cv.txt] 3] \
+        [expr {$amplitude / $slow_ramp}] $amplitude 11e-9 16]
     adi::energy::curve R(v) $resistance $amplitude
     adi::energy::curve C(v) $capacitance $amplitude
     return [list $resistance $capacitance]

@@ -109,4 +109,14 @@ test energy-balance-rc {half the cycle balance is the RC loss of one edge} -body
     near $loss $exact 0.02
 } -result 1
 
+# C(v) from a slow ramp: 10 fF charged at 1 V/ns draws 10 uA
+set ramp_rows {{0 0 0} {1e-9 0.0 0} {2e-9 0.3 1e-5} {3e-9 0.6 1.2e-5} {4e-9 0.6 2e-5} {5e-9 0.9 1e-5} {6e-9 1.2 1e-5}}
+test energy-capacitance {samples after start and below the swing, rails added, a repeated level dropped} {
+    lmap value [adi::energy::capacitance $ramp_rows 1e9 1.2 1.5e-9 3] {format %.4g $value}
+} {0 1e-14 0.3 1e-14 0.6 1.2e-14 0.9 1e-14 1.2 1e-14}
+test energy-capacitance-few {one sample short of the least fails} {
+    catch {adi::energy::capacitance $ramp_rows 1e9 1.2 1.5e-9 4} message
+    set message
+} {adi: energy: 3 samples of C(v), fewer than 4}
+
 cleanupTests
