@@ -70,6 +70,27 @@ Verilog
 
 char/specify.tcl writes the specify block of each hand-written model in verilog/ from the typical library. Each delay is the table value at the middle point, 1.5 ns and 0.01 pF, and an output with one edge uses that edge for both. The first line of each model names the generator.
 
+Sign-off draws
+--------------
+
+signoff's arcs check picks one grid point of each table by its seed. Its simulation of a point uses a maximum time step of a tenth of the run, 0.77 ns at a 4 ns slew, with reltol 1e-3. At 4 ns the output of adi_esw_x1 crosses 50% about 0.1 ns after its input, and at that step the check's own figure is not settled. The characteriser uses a maximum step of a fiftieth of the ramp or 20 ps, whichever is less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Result of ``signoff run signoff/adi.toml --only arcs --seed N``
+   * - 20261221
+     - 588 of 589. adi_esw_x1/slow_1p08V_125C/delay/C-Y_N~pos/fall fails: the table gives 110.2 ps at slew 4000 ps and 3 fF, Y_N starting at 1.08 V, ngspice 103.2 ps (+6.8%, allowed 5.16 ps), from A=1 A_N=0 C=0 C_N=1.
+   * - 7
+     - 587 of 588. adi_esw_x1/typ_1p20V_25C/delay/A-Y@C&!C_N/fall fails: the table gives 53.59 ps at slew 4000 ps and 3 fF, ngspice 51.03 ps (+5.0%, allowed 2.55 ps), from A=1 A_N=0 C=1 C_N=0.
+   * - 20261222
+     - 589 of 589 pass.
+
+These runs were made on libraries rebuilt by a clean ``make cells char``, which are byte-identical to the committed ones. The decks that the check wrote for the two failing items were run again with the check's own stimulus, pull and release. At the check's step they gave 102.7 ps and 51.03 ps. At a maximum step of 20 ps and reltol 1e-4 they gave 110.20 ps and 53.61 ps, and at 4 ps 53.59 ps for the second. Holding Y_N until C starts to move, as the characteriser does, or letting it go 3.4 ns earlier and leaving Y floating, as the check does, moves the first delay by less than 0.1 ps. The ramp shape, the output's start and the state of the other inputs therefore agree, and the difference is the check's time step. The characteriser is not changed, and both items stay failing under those seeds. CI's own draw passes all 589 items, so signoff/pending can hold no row for them.
+
+tests/delay.test keeps the characteriser's side of this. It simulates both points again at a step of 0.4 ps, with the output let go when the control starts and 3.4 ns before it, and requires each table value within 1%. It also requires that the same deck at a 0.77 ns step and reltol 1e-3 falls outside 1%, so the comparison is able to fail.
+
 Checks
 ------
 
