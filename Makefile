@@ -5,12 +5,12 @@ CELLS = adi_esw_x1 adi_hsw0_x1 adi_hsw1_x1 adi_flatch_x1 adi_sr6_x1 adi_tff_x1
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
 PYTHON_EXE ?= python3
-BLOCK = block/flow.tcl block/abstract.tcl block/stacks.tcl block/adi_block.tcl block/adi_block.v
+BLOCK = block/flow.tcl block/stacks.tcl block/adi_block.tcl block/adi_block.v
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LIBS = $(CORNERS:%=build/lib/adi_%.lib)
 MODELS = $(CELLS:%=build/verilog/%.v)
-PLACEMENT = tcl/record.tcl tcl/layout.tcl tcl/build.tcl
+PLACEMENT = tcl/record.tcl tcl/layout.tcl tcl/lef.tcl tcl/build.tcl
 CHARACTERISER = char/char.tcl char/cells.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/liberty.tcl
 JOBS ?= 2
 
@@ -25,7 +25,7 @@ char: $(LIBS) $(MODELS)
 # magic exits 0 after a failed layout source, so the missing GDS is the verdict
 build/gds/%.gds: layout/%.tcl $(PLACEMENT)
 	@mkdir -p build/log
-	@rm -f $@ build/lef/$*.lef
+	@rm -f $@ build/lef/$*.lef build/lef/whole/$*.lef
 	cd build && ADI_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/build.tcl \
 		</dev/null >log/$*.magic.log 2>&1
 	@test -f $@ || { grep -i 'error\|adi:' build/log/$*.magic.log; echo "no layout for $*"; exit 1; }

@@ -24,7 +24,6 @@ proc blockage {x0 y0 x1 y1} {
         [expr {$margin_x + $x1}] [expr {$margin_y + $y1}]]
 }
 
-source block/abstract.tcl
 source block/stacks.tcl
 set_thread_count 1
 
@@ -63,23 +62,14 @@ set lefs [list \
     [need [file join $stdcell lef sg13g2_tech.lef] "kit LEF"] \
     [need [file join $stdcell lef sg13g2_stdcell.lef] "kit LEF"] \
     [need lef/adi_site.lef "library LEF"]]
+# the committed views are the ones the router reads (tcl/lef.tcl, adi::lef::abstract)
 foreach cell $cells {
-    need lef/$cell.lef "library LEF"
+    lappend lefs [need lef/$cell.lef "library LEF"]
 }
 set tracks_info [need [file join $kit libs.tech librelane sg13g2_stdcell tracks.info] "kit track file"]
 need $netlist "netlist"
+file mkdir $out
 
-file mkdir [file join $out lef]
-foreach cell $cells {
-    if {[catch {router_abstract [read_text lef/$cell.lef]} abstract]} {
-        fail "lef/$cell.lef: $abstract"
-    }
-    set path [file join $out lef $cell.lef]
-    set handle [open $path w]
-    puts $handle $abstract
-    close $handle
-    lappend lefs $path
-}
 foreach lef $lefs {
     read_lef $lef
 }

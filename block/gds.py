@@ -10,10 +10,12 @@ def fail(message):
     sys.exit(1)
 
 
+# KLayout looks for a relative LEF path beside the DEF, and makes an empty
+# macro of a cell whose LEF it does not find, so every path is made absolute
 def need(path, what):
     if not os.path.isfile(path):
         fail(f"no {what} {path}")
-    return path
+    return os.path.abspath(path)
 
 
 if len(sys.argv) != 3:

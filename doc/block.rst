@@ -65,7 +65,7 @@ The spare cells are fixed on the top double row, 4.80, 24.96, 45.12 and 65.28 um
    * - 98.28
      - spare_esw, spare_hsw0, spare_hsw1, spare_flatch
    * - 68.04 to 90.72
-     - count2, count3, count4 and count1, one a row
+     - count3, count4, count2 and count1, one a row
    * - 45.36 to 60.48
      - fill only
    * - 0 to 37.80
@@ -104,12 +104,12 @@ The grid is that of the kit's flow configuration (libs.tech/librelane/config.tcl
 
 Each rail is joined to the TopMetal1 of its own net by a via stack wherever the two cross, and the stripes of both layers are joined where they cross. The ring needs a core of at least 100 um each way and takes 16.5 um outside it, so the flow refuses a smaller core and keeps a margin of 20 um or more.
 
-A stack puts pads on Metal2 to Metal5 over its rail, where the library cells carry their own Metal2 and Metal3, and pdngen does not read cell metal. After detailed placement the flow therefore takes out every stack within the clearance that doc/template.rst gives for library cells, and stops if a rail is left with no stack. The rails run on to the ring, which is outside the core, so every rail keeps at least its two stacks under the ring wherever the cells are placed. In this block 20 stacks were taken out. Keeping the cells out of a band under each stripe cannot serve, because a pair of stripes leaves 67.2 um to the next pair and adi_tff_x1 is 72.96 um wide.
+A stack puts pads on Metal2 to Metal5 over its rail, where the library cells carry their own Metal2 and Metal3, and pdngen does not read cell metal. After detailed placement the flow therefore takes out every stack within the clearance that doc/template.rst gives for library cells, and stops if a rail is left with no stack. The rails run on to the ring, which is outside the core, so every rail keeps at least its two stacks under the ring wherever the cells are placed. In this block 22 stacks were taken out. Keeping the cells out of a band under each stripe cannot serve, because a pair of stripes leaves 67.2 um to the next pair and adi_tff_x1 is 72.96 um wide.
 
-Router abstracts
-----------------
+Cell views
+----------
 
-The detailed router does not read the committed LEF of a library cell, whose pins carry every shape of their nets. With it, pin access on adi_tff_x1 ran for over ten minutes. block/abstract.tcl writes an abstract of each cell into build/block/lef, in which each signal pin is its longest Metal2 column, each supply pin is its full-width rails, the rest of their Metal2 and Metal3 is obstruction, and Metal1 is obstructed over the whole outline. Routing ends on that column, which the cell joins to the rest of the pin. The committed LEF is read whole for the GDS and by signoff.
+The router reads the committed LEF of each library cell (lef/), the view that the cell build writes (doc/template.rst): each signal pin is its longest Metal2 column on a track with the Metal2 joined to it, each supply pin its rails with the Metal1 joined to them, and the rest of the cell's metal is obstruction, rectangle by rectangle. Routing ends on that column, which the cell joins to the rest of the net. With ports of whole nets, pin access on adi_tff_x1 ran for over ten minutes. The Metal1 obstructions take most of the pin access time below: in runs at the same time, the block took 46 to 49 s of pin access with this view and 14 to 15 s with the Metal1 obstruction as one rectangle over the outline or with no Metal1 obstruction, and it routed the same. block/gds.py reads the same LEF to place the cells' GDS.
 
 The flow calls no resizer and inserts no buffer, tie cell or repeater, since a buffer on a power-clock or dual-rail net would turn an adiabatic edge into a conventional one. It stops if the database holds any instance other than the netlist's cells and the kit's fill cells.
 
@@ -124,29 +124,29 @@ The figures were printed by ``make block`` (build/block/flow.log) and by signoff
    * - Figure
      - Value
    * - instances
-     - 24 library cells and 622 fill cells
+     - 24 library cells and 626 fill cells
    * - core area
      - 12802 um2
    * - utilisation
      - 35.0%, 4485 um2 of library cells
    * - signal wire
-     - 5914 um (2580 on Metal2, 2619 on Metal3, 694 on Metal4, 18 on Metal5) and 640 vias
+     - 5709 um (2812 on Metal2, 2499 on Metal3, 380 on Metal4, 17 on Metal5) and 652 vias
    * - via stacks taken out
-     - 20
+     - 22
    * - detailed routing
-     - 4 iterations, leaving 105, 11, 9 and 0 violations
+     - 4 iterations, leaving 169, 9, 6 and 0 violations
    * - run time
-     - 27 s wall and 27 s CPU on one thread for ``make block``, of which 13 s pin access, 11 s detailed routing and 0.4 s the GDS
+     - 57 s wall and 57 s CPU on one thread for ``make block``, of which 39 s pin access, 16 s detailed routing and 0.3 s the GDS
    * - run time of the routed check
-     - 28 s wall
+     - 31 s wall
    * - DRC, kit deck
      - no violation
    * - LVS
      - 512 devices match
    * - antennas, ``check_antennas`` on the database
-     - one pin, chain0/RST_N on CHAIN_RST_N, at a cumulative area ratio of 207 on Metal4 against 200
+     - two pins, chain0/RST on CHAIN_RST and chain0/RST_N on CHAIN_RST_N, at cumulative area ratios of 213 and 206 on Metal4 against 200
 
-A second run with the same seed writes the same DEF, which tests/block.test checks. The antenna excess is not repaired. The kit's repair puts a diode cell on the net, which the flow allows on no net of a library cell, and ``repair_antennas -jumper_only`` found no jumper for it.
+A second run with the same seed writes the same DEF, which tests/block.test checks. The antenna excess is not repaired. The kit's repair puts a diode cell on a net, which the flow allows on no net of a library cell, and ``repair_antennas -jumper_only`` found no jumper for either.
 
 .. image:: block/adi_block.png
    :alt: the routed block, drawn from build/block/adi_block.gds
@@ -173,8 +173,10 @@ Tests
      - a core under 100 um stops the flow
    * - block-band-runs, -hazard, -apart, -fed
      - an adi_sr6_x1 fixed across both stripes of a pair (tests/cases/block_band.tcl) loses the three stacks on its rails, no supply pad comes within the clearance of its outline, and every rail keeps a stack
-   * - block-abstract-CELL-pins, -rails, -metal
-     - each router abstract has one Metal2 column on a track for each signal pin and rails for each supply pin, and keeps all the Metal2 and Metal3 of the committed LEF
+   * - block-abstract-CELL-pins, -rails, -metal, -touch, -built
+     - each committed LEF has one piece of Metal2 on a track for each signal pin and the rails with the Metal1 joined to them for each supply pin, keeps every shape of the whole-net view of the build (build/lef/whole) once as PIN or OBS with no obstruction over the outline and none touching a port, and is what ``adi::lef::abstract`` makes of that view
+   * - block-gds-outlines
+     - each library cell of the block's GDS sits on its outline in the DEF
    * - block-netlist-cells, -chain, -counter
      - the netlist holds every row cell of the library and wires the chain and the counter as above
    * - block-def-cells

@@ -106,7 +106,7 @@ Layout sources (layout/CELL.tcl) hold the cell's record and the calls below and 
 
 The generator draws the heads of a multi-finger device 0.21 um apart on its 0.51 um contact pitch. The GatPoly bar spans all heads from 0.07 um off the diffusion, so the only GatPoly gap left between fingers is the 0.38 um between the gate stems. Signal pins are on Metal2 tracks at x = 0.48k in cell coordinates, the vertical Metal2 grid of the kit's own flow configuration (its tracks.info puts Metal2 at a pitch of 0.48 um with no offset, and cells sit on 0.48 um sites). The tracks on the two side edges, k = 0 and k = width/0.48, stay empty. The contact pitch of 0.51 um does not match the track pitch, so a column 0.03 um off its track is drawn 0.26 um wide, evenly about the track, and the pin's centre stays on it. Metal1 tracks are horizontal at y = 0.42k.
 
-LEF abstracts are written by ``lef write`` without ``-pinonly``, so each port holds every Metal1, Metal2 and Metal3 shape of its net, the power ports their device straps included, and the obstructions hold only the nets that have no port. The gate poly that Magic adds to an input port is left out, as in the kit's cells. tests/placement.test reads each committed LEF and checks that every Metal2 pin is centred on the grid, that no Metal2 pin reaches a side edge track, and that no obstruction touches a port on the same layer.
+LEF abstracts are the views that the router reads, in a user's flow as in the block. ``lef write`` without ``-pinonly`` gives ports of whole nets, which tcl/build.tcl keeps in build/lef/whole, with the gate poly that Magic adds to an input port left out, as in the kit's cells. ``adi::lef::abstract`` (tcl/lef.tcl) then writes the view that ``make views`` commits to lef/. A signal pin keeps its longest upright Metal2 column, the leftmost and then the lowest of columns of one length, and the Metal2 that touches or overlaps it, directly or through other such pieces. A supply pin keeps its full-width Metal1 rails and the Metal1 joined to them in the same way. Every other shape, of any net, is an obstruction of its own rectangle. No obstruction therefore touches a port on its layer, where the router would take it for foreign metal and leave a notch, and all the metal of the cell stays under a PIN or an OBS. The procedure stops, naming the pin, at a signal pin with no Metal2 or no upright Metal2 rectangle and at a supply pin with no rail. tests/placement.test reads each committed LEF and checks that every Metal2 pin is centred on the grid, that no Metal2 pin reaches a side edge track, and that no obstruction touches a port on the same layer.
 
 Cells as built
 --------------
@@ -166,7 +166,7 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 135.63
      - 0.38
 
-Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, which the LEF covers as obstructions, and in adi_sr6_x1 for S and S_N, which are part of those ports.
+Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes and in adi_sr6_x1 for S and S_N. The LEF covers all of it as obstructions.
 
 The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, and adi_tff_x1 abuts eighteen switches and half switches, two of them upside down (doc/cells.rst).
 

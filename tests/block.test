@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
-source [file join $root block abstract.tcl]
 cd $root
 file mkdir build/tests
 
@@ -146,49 +145,73 @@ test block-band-fed {every rail keeps a stack to the grid} {
     list [expr {[llength $rails] > 0}] $unfed
 } {1 {}}
 
-# router abstracts
+# the committed views, which the router reads, against the whole-net views
+# that the cell build writes beside them (build/lef/whole)
 foreach cell [library_cells] {
-    set library [dict get [adi::lef::read lef/$cell.lef] $cell]
-    set path build/tests/block_abstract_$cell.lef
-    set handle [open $path w]
-    puts $handle [router_abstract [read_file lef/$cell.lef]]
-    close $handle
-    set abstract [dict get [adi::lef::read $path] $cell]
+    set whole_text [read_file build/lef/whole/$cell.lef]
+    set whole [dict get [adi::lef::read build/lef/whole/$cell.lef] $cell]
+    set view [dict get [adi::lef::read lef/$cell.lef] $cell]
 
-    test block-abstract-$cell-pins "$cell keeps one Metal2 column on a track for each signal pin" {
+    test block-abstract-$cell-pins "$cell has one Metal2 piece on a track for each signal pin" {
         set wrong {}
-        dict for {pin shapes} [dict get $abstract pins] {
-            if {$pin ni {VDD VSS} && ([llength $shapes] != 1 || [lindex $shapes 0 0] ne "Metal2")} {
+        dict for {pin shapes} [dict get $view pins] {
+            if {$pin in {VDD VSS}} {
+                continue
+            }
+            set indices [lsearch -all [lmap shape $shapes {lindex $shape 0}] *]
+            if {[lsearch -not -index 0 $shapes Metal2] >= 0 || ![llength $shapes]
+                    || [adi::lef::joined $shapes 0] ne $indices} {
                 lappend wrong $pin
             }
         }
-        list $wrong [adi::lef::off_grid $abstract Metal2 0.48]
+        list $wrong [adi::lef::off_grid $view Metal2 0.48]
     } {{} {}}
-    test block-abstract-$cell-rails "$cell keeps only full-width rails on its supply pins" {
+    test block-abstract-$cell-rails "$cell keeps its full-width rails and the Metal1 joined to them on its supply pins" {
+        lassign [dict get $view size] width
         set rails {}
+        set loose {}
         foreach pin {VDD VSS} {
-            foreach shape [dict get $abstract pins $pin] {
+            set shapes [dict get $view pins $pin]
+            set seeds {}
+            set index 0
+            foreach shape $shapes {
                 lassign $shape layer x0 y0 x1 y1
-                lappend rails [format "%s %s %.2f" $pin $layer [expr {($y0 + $y1) / 2}]]
+                if {$layer eq "Metal1" && $x0 <= 0 && $x1 >= $width} {
+                    lappend rails [format "%s %s %.2f %.2f" $pin $layer [expr {($y0 + $y1) / 2}] [expr {$y1 - $y0}]]
+                    lappend seeds $index
+                }
+                incr index
+            }
+            set joined [adi::lef::joined $shapes $seeds]
+            set index 0
+            foreach shape $shapes {
+                if {[lindex $shape 0] ne "Metal1" || $index ni $joined} {
+                    lappend loose "$pin $shape"
+                }
+                incr index
             }
         }
-        lsort $rails
-    } {{VDD Metal1 3.78} {VSS Metal1 0.00} {VSS Metal1 7.56}}
-    test block-abstract-$cell-metal "$cell keeps every Metal2 and Metal3 shape and obstructs its outline on Metal1" {
-        lassign [dict get $library size] width height
-        set kept [concat {*}[dict values [dict get $abstract pins]] [dict get $abstract obs]]
+        list [lsort $rails] $loose
+    } {{{VDD Metal1 3.78 0.44} {VSS Metal1 0.00 0.44} {VSS Metal1 7.56 0.44}} {}}
+    test block-abstract-$cell-metal "$cell keeps every shape of its whole-net view once, as PIN or OBS, with no whole-outline obstruction" {
+        lassign [dict get $view size] width height
+        set before [lsort [concat {*}[dict values [dict get $whole pins]] [dict get $whole obs]]]
+        set after [lsort [concat {*}[dict values [dict get $view pins]] [dict get $view obs]]]
         set lost {}
-        foreach shape [concat {*}[dict values [dict get $library pins]] [dict get $library obs]] {
-            lassign $shape layer x0 y0 x1 y1
-            if {$layer eq "Metal1" && $x0 >= 0 && $y0 >= 0 && $x1 <= $width && $y1 <= $height} {
-                continue
-            }
-            if {$shape ni $kept} {
+        foreach shape $before {
+            if {$shape ni $after} {
                 lappend lost $shape
             }
         }
-        list [expr {[list Metal1 0.000 0.000 $width $height] in [dict get $abstract obs]}] $lost
-    } {1 {}}
+        list [expr {$before eq $after}] $lost [expr {[list Metal1 0.000 0.000 $width $height] in [dict get $view obs]}]
+    } {1 {} 0}
+    test block-abstract-$cell-touch "$cell has no OBS touching a port" {
+        adi::lef::touching $view
+    } {}
+    test block-abstract-$cell-built "$cell's committed view is what adi::lef::abstract makes of its whole-net view" {
+        set made [adi::lef::abstract [join [lrange [split $whole_text \n] 1 end] \n] $cell]
+        expr {$made eq [join [lrange [split [read_file lef/$cell.lef] \n] 1 end] \n]}
+    } 1
 }
 
 # the block
@@ -249,6 +272,17 @@ test block-def-cells {the routed block holds the netlist's cells and kit fill ce
     }
     set extra
 } {}
+test block-gds-outlines {each library cell of the block's GDS sits on its outline in the DEF} {
+    set want {}
+    set text [read_file build/block/adi_block.def]
+    foreach {match cell x y} [regexp -all -inline -line {^\s*- \S+ (adi_\w+) \+ (?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \)} $text] {
+        lassign [dict get [adi::lef::read lef/$cell.lef] $cell size] width height
+        lappend want [format "%s %.3f %.3f %.3f %.3f" $cell [expr {$x / 1000.0}] [expr {$y / 1000.0}] \
+            [expr {$x / 1000.0 + $width}] [expr {$y / 1000.0 + $height}]]
+    }
+    set have [split [string trim [exec $::env(PYTHON_EXE) tests/cases/block_outlines.py build/block/adi_block.gds]] \n]
+    list [llength $want] [expr {[lsort $want] eq [lsort $have]}]
+} {24 1}
 test block-def-repeat {a second run with the same seed writes the same DEF} {
     lassign [flow tests/cases/block_repeat.tcl] status output
     list $status [expr {[read_file build/tests/block_repeat/adi_block.def] eq [read_file build/block/adi_block.def]}]
