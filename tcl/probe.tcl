@@ -118,3 +118,49 @@ proc adi::probe::faults {probe {gate_space 0.36}} {
     }
     return $found
 }
+
+# wiring: capacitance of each net of an RC netlist, split into the part to
+# the supplies and the coupling to other nets, in farad; the pieces of a net
+# are NET__*, and a capacitor between two pieces of one net is left out
+proc adi::probe::wiring {path {supplies {VDD VSS 0}}} {
+    if {![file readable $path]} {
+        fail "no netlist $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set result {}
+    set count 0
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^C} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4 || ![adi::finite [lindex $words 3]] || [lindex $words 3] < 0} {
+            fail "unparsed line '$line' in $path"
+        }
+        lassign $words - a b value
+        set a [regsub {__.*} $a {}]
+        set b [regsub {__.*} $b {}]
+        incr count
+        if {$a eq $b} {
+            continue
+        }
+        foreach {net other} [list $a $b $b $a] {
+            if {$net in $supplies} {
+                continue
+            }
+            set key [expr {$other in $supplies ? "supply" : "coupling"}]
+            foreach field {supply coupling} {
+                if {![dict exists $result $net $field]} {
+                    dict set result $net $field 0.0
+                }
+            }
+            dict set result $net $key [expr {[dict get $result $net $key] + $value}]
+        }
+    }
+    if {$count == 0} {
+        fail "no capacitors in $path"
+    }
+    return $result
+}

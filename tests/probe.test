@@ -70,4 +70,26 @@ test probe-case-no-cell {a cell name not in the file fails} {
     set message
 } "adi: probe: no cell nokit_cell in [file join $cases case_clean.gds]"
 
+# wiring of an RC netlist
+proc fF {value} {
+    format %.3f [expr {$value * 1e15}]
+}
+test probe-wiring-split {supply and coupling capacitance of each net, pieces of one net joined} {
+    set wiring [adi::probe::wiring [file join $root tests cases wiring_small.spice]]
+    list [fF [dict get $wiring A supply]] [fF [dict get $wiring A coupling]] \
+        [fF [dict get $wiring A_N coupling]] [fF [dict get $wiring B coupling]] [dict exists $wiring VSS]
+} {1.500 2.000 2.250 0.250 0}
+test probe-wiring-garbled {a capacitor without its value fails} {
+    catch {adi::probe::wiring [file join $root tests cases wiring_garbled.spice]} message
+    string match {adi: probe: unparsed line 'C0 A__n1 VSS'*} $message
+} 1
+test probe-wiring-none {a netlist without capacitors fails} {
+    catch {adi::probe::wiring [file join $root tests cases wiring_none.spice]} message
+    string match {adi: probe: no capacitors in *} $message
+} 1
+test probe-wiring-missing {a missing netlist fails} {
+    catch {adi::probe::wiring [file join $root tests cases nokit.spice]} message
+    string match {adi: probe: no netlist *} $message
+} 1
+
 cleanupTests
