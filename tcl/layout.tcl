@@ -30,6 +30,7 @@ namespace eval adi {
     variable width 0
     variable devices
     array set devices {}
+    variable strips {}
 }
 
 proc adi::fail {message} {
@@ -533,4 +534,416 @@ proc adi::half_switch {low high} {
     set side [expr {$fingers > 1 ? 6 : 5}]
     set cn [gate p_lower [track $side]]
     pin C_N metal2 [expr {[track $side] - 0.10}] 1.60 [expr {[track $side] + 0.10}] [expr {$cn + 0.145}] input
+}
+
+# use: the sizing record that the next devices are drawn from; every record
+# of one cell must give the same finger widths, so that the bands agree
+proc adi::use {record} {
+    variable fitted
+    set next [adi::record::fit $record]
+    if {$fitted ne ""} {
+        foreach key {h_n h_p diffusion_space} {
+            if {abs([dict get $next $key] - [dict get $fitted $key]) > 1e-6} {
+                fail "use: $key [dict get $next $key] differs from the cell's [dict get $fitted $key]"
+            }
+        }
+    }
+    set fitted $next
+    return $fitted
+}
+
+# strip: a vertical metal2 piece of a net on x, kept in a table so that
+# lines can tap it and carry it along its track
+proc adi::strip {net x y0 y1} {
+    variable strips
+    lappend strips [list $net $x $y0 $y1]
+    paint_box metal2 [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] $y1
+    return [expr {[llength $strips] - 1}]
+}
+
+# stack5: Via2, Via3 and Via4 on one spot, the metal3 and metal4 pads
+# drawn at the least area that M3.d and M4.d allow
+proc adi::stack5 {x y} {
+    via2 $x $y
+    paint_box metal3 [expr {$x - 0.36}] [expr {$y - 0.10}] [expr {$x + 0.36}] [expr {$y + 0.10}]
+    paint_box via3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    paint_box metal4 [expr {$x - 0.10}] [expr {$y - 0.36}] [expr {$x + 0.10}] [expr {$y + 0.36}]
+    paint_box via4 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    paint_box metal5 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+}
+
+namespace eval adi::toggle {
+    # switches: nfet gate, pfet gate, input and output of the true rail's
+    # transmission gate, input and output of the complement's
+    variable switches {
+        S1 {SA SA_N CK1 Q CK1_N Q_N}
+        S2 {SB SB_N CK1_N QB CK1 QB_N}
+        S3 {SC SC_N CK1_N Q CK1 Q_N}
+        S4 {SD SD_N CK1 QB CK1_N QB_N}
+        S5 {QB_N QB CK2_N SA CK2 SA_N}
+        S6 {Q Q_N CK2 SB CK2_N SB_N}
+        S7 {QB QB_N CK2_N SC CK2 SC_N}
+        S8 {Q_N Q CK2 SD CK2_N SD_N}
+    }
+
+    # holds: drain and gate of each device, by band (lower or upper half,
+    # nfet or pfet); Q and QB each take one holder to logic 1 and one to
+    # logic 0 in one column, so that their drains share a strip
+    variable holds {
+        HQ {ln {Q SD} lp {Q SB_N} un {Q_N SB} up {Q_N SD_N}}
+        HQB {ln {QB SA} lp {QB SC_N} un {QB_N SC} up {QB_N SA_N}}
+        H5 {ln {SA QB} up {SA_N QB_N}}
+        H6 {ln {SB Q_N} up {SB_N Q}}
+        H7 {ln {SC QB_N} up {SC_N QB}}
+        H8 {ln {SD Q} up {SD_N Q_N}}
+        R1 {ln {Q RST} up {Q_N RST_N}}
+        R2 {ln {QB RST} up {QB_N RST_N}}
+    }
+
+    # left to right; flip puts the true rail's devices in the upper half,
+    # and a riser is a free track that carries a net between the halves or
+    # a clock pin
+    variable order {
+        R2 upright H7 flip H5 upright riser SC HQB upright riser SC_N
+        S5 upright riser CK2_N S7 upright gap {} riser CK2 S3 upright
+        riser CK1 gap {} riser CK1_N S1 upright S2 upright S4 upright
+        S8 flip riser SD S6 flip H6 flip HQ upright H8 upright R1 upright
+    }
+
+    # lines: net, half, layer and track y = 0.42k; metal3 on odd tracks
+    # and metal5 on even ones in each half, so that every line has a free
+    # track on either side on its own layer and no complement on the next
+    variable lines {
+        QB lower metal3 1 SD_N lower metal3 1 SD lower metal3 1
+        SC lower metal3 3 Q lower metal3 3
+        SC_N lower metal3 5 CK2_N lower metal3 5
+        CK1 lower metal3 7
+        SA lower metal5 2 SB_N lower metal5 2 RST lower metal5 4 CK1_N lower metal5 6
+        QB_N upper metal3 11 SD_N upper metal3 11
+        SC upper metal3 13 Q_N upper metal3 13
+        CK2 upper metal3 15
+        CK1 upper metal3 17 SD upper metal3 17
+        SA_N upper metal5 10 SC_N upper metal5 12 SB upper metal5 12
+        RST_N upper metal5 14 CK1_N upper metal5 16
+    }
+
+    # a net with lines in both halves is joined on a switch's gate strip
+    # or on its riser
+    variable joins {SD_N {S4 gp}}
+}
+
+# toggle: the toggle flip-flop in one row, one ptap and one ntap ring in
+# each half around all of its devices, nets on metal3 and metal5 lines; the
+# output switches S1 to S4 take the record given
+proc adi::toggle::draw {name output} {
+    variable switches
+    variable holds
+    variable order
+    variable lines
+    variable joins
+    set switch {w_n 0.68 gamma 1 fingers 2 spacing 2}
+    set hold {w_n 0.34 gamma 1 fingers 1 spacing 2}
+    set reset {w_n 0.68 gamma 1 fingers 2 spacing 2}
+
+    # slots on the track grid, first gate track on track 2
+    set track 2
+    set slots {}
+    foreach {part how} $order {
+        if {$part eq "riser"} {
+            lappend slots [list riser $how $track]
+            incr track
+            continue
+        }
+        if {$part eq "gap"} {
+            incr track
+            continue
+        }
+        if {[dict exists $switches $part]} {
+            set record [expr {$part in {S1 S2 S3 S4} ? $output : $switch}]
+            set fingers [dict get [adi::record::fit $record] n_fingers]
+            lappend slots [list switch $part $track $how $record $fingers]
+            incr track [expr {$fingers + 3}]
+        } else {
+            set record [expr {[string match R* $part] ? $reset : $hold}]
+            set fingers [dict get [adi::record::fit $record] n_fingers]
+            lappend slots [list hold $part $track $how $record $fingers]
+            incr track [expr {$fingers + 3}]
+        }
+    }
+    set right [expr {[adi::track [expr {$track - 2}]] + 0.18 + 0.72}]
+    set width [expr {$adi::site * ceil(($right + 0.54) / $adi::site - 1e-9)}]
+    set width [format %.2f $width]
+
+    set adi::fitted ""
+    adi::template $name $width $switch
+    set adi::strips {}
+    foreach half {lower upper} {
+        adi::ring ptap $half 0.54 $right
+        adi::ring ntap $half 0.54 $right
+    }
+
+    set taps {}
+    set pins {}
+    foreach slot $slots {
+        lassign $slot kind part first how record fingers
+        if {$kind eq "riser"} {
+            dict set risers $part [adi::track $first]
+            continue
+        }
+        adi::use $record
+        if {$kind eq "switch"} {
+            lassign [dict get $switches $part] gn gp in_true out_true in_comp out_comp
+            set halves [expr {$how eq "flip" ? {upper lower} : {lower upper}}]
+            set x [expr {$fingers == 2 ? [adi::track [expr {$first + 1}]] - 0.18 : [adi::track [expr {$first + 2}]] - 0.69}]
+            if {$fingers != 2 && $fingers != 4} {
+                adi::fail "toggle: $part takes 2 or 4 fingers, not $fingers"
+            }
+            set out_track [adi::track [expr {$first + 2}]]
+            foreach half $halves in [list $in_true $in_comp] out [list $out_true $out_comp] {
+                adi::device n$part$half nmos $half $x
+                adi::device p$part$half pmos $half $x
+                for {set i 0} {$i <= $fingers} {incr i} {
+                    set column [lindex [adi::info n$part$half columns] $i]
+                    set net [expr {$i % 2 ? $out : $in}]
+                    set at [expr {$i == 1 ? $out_track : $column}]
+                    lassign [adi::column $at $i n$part$half p$part$half] y0 y1
+                    lappend taps [list $net $half [adi::strip $net $at $y0 $y1]]
+                    if {$i == 1 && $part in {S1 S2}} {
+                        lappend pins [list $out $at $y0 $y1]
+                    }
+                }
+            }
+
+            # gate strips through both halves
+            set left [adi::track $first]
+            set far [adi::track [expr {$first + $fingers + 2}]]
+            foreach {net at device} [list $gn $left n $gp $far p] {
+                set y0 [adi::gate $device${part}lower $at]
+                set y1 [adi::gate $device${part}upper $at]
+                lappend taps [list $net both [adi::strip $net $at [expr {$y0 - 0.145}] [expr {$y1 + 0.145}]] $part [expr {$device eq "n" ? "gn" : "gp"}]]
+            }
+            continue
+        }
+
+        # holders: sources to the rails, drains on the odd columns, nfet
+        # gates on the left track and pfet gates on the right one
+        set x [expr {[adi::track [expr {$first + 1}]] - 0.18}]
+        set left [adi::track $first]
+        set far [adi::track [expr {$first + $fingers + 2}]]
+        set bands [dict get $holds $part]
+        if {$how eq "flip"} {
+            set bands [string map {ln un un ln lp up up lp} $bands]
+        }
+        foreach half {lower upper} {
+            set drains {}
+            foreach kind {n p} {
+                set band [string index $half 0]$kind
+                if {![dict exists $bands $band]} {
+                    continue
+                }
+                lassign [dict get $bands $band] drain gate
+                set device $kind$part$band
+                adi::device $device [expr {$kind eq "n" ? "nmos" : "pmos"}] $half $x
+                set rail [expr {$kind eq "n" ? ($half eq "lower" ? 0 : $adi::height) : $adi::row}]
+                for {set i 0} {$i <= $fingers} {incr i 2} {
+                    adi::strap $device $i $rail
+                }
+                dict lappend drains $drain $device
+                set at [expr {$kind eq "n" ? $left : $far}]
+                set y [adi::gate $device $at]
+                lappend taps [list $gate $half [adi::strip $gate $at [expr {$y - 0.145}] [expr {$y + 0.145}]]]
+                if {$part eq "R1" && $kind eq "n"} {
+                    lappend pins [list RST $at]
+                }
+                if {$part eq "R1" && $kind eq "p"} {
+                    lappend pins [list RST_N $at]
+                }
+            }
+            dict for {drain devices} $drains {
+                for {set i 1} {$i <= $fingers} {incr i 2} {
+                    set column [lindex [adi::info [lindex $devices 0] columns] $i]
+                    lassign [adi::column $column $i {*}$devices] y0 y1
+                    lappend taps [list $drain $half [adi::strip $drain $column $y0 $y1]]
+                }
+            }
+        }
+    }
+
+    adi::toggle::wire $taps $risers $width
+    adi::toggle::pins $pins $risers
+    adi::rails
+    adi::ports {CK1 CK1_N CK2 CK2_N RST RST_N Q Q_N QB QB_N VDD VSS}
+}
+
+# reach: a strip carried along its track to cover a via at y
+proc adi::toggle::reach {index y} {
+    lassign [lindex $adi::strips $index] net x y0 y1
+    set y0 [expr {min($y0, $y - 0.145)}]
+    set y1 [expr {max($y1, $y + 0.145)}]
+    lset adi::strips $index [list $net $x $y0 $y1]
+    adi::paint_box metal2 [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] $y1
+}
+
+# wire: every line of the table with a via or via stack on each strip of
+# its net, the risers joining a net's two lines, and each strip made long
+# enough for M2.d by carrying it toward the middle of its half
+proc adi::toggle::wire {taps risers width} {
+    variable lines
+    variable joins
+    set halves {}
+    foreach {net half layer k} $lines {
+        dict set halves $net $half [list $layer $k]
+    }
+
+    # which line each tap and riser goes on
+    set on {}
+    dict for {net found} $halves {
+        set join ""
+        if {[dict exists $risers $net]} {
+            set join [list riser [dict get $risers $net]]
+        } elseif {[dict exists $joins $net]} {
+            set join [dict get $joins $net]
+        }
+        set both {}
+        set xs {}
+        foreach tap $taps {
+            lassign $tap tap_net half index part gate
+            if {$tap_net ne $net} {
+                continue
+            }
+            set x [lindex $adi::strips $index 1]
+            if {$half eq "both" && [list $part $gate] ne $join} {
+                lappend both [list $index $x]
+            } elseif {$half eq "both"} {
+                foreach line [dict keys $found] {
+                    dict lappend on [list $net $line] [list $index $x]
+                    dict lappend xs $line $x
+                }
+            } else {
+                if {![dict exists $found $half]} {
+                    adi::fail "toggle: $net has a tap in the $half half and no line there"
+                }
+                dict lappend on [list $net $half] [list $index $x]
+                dict lappend xs $half $x
+            }
+        }
+        if {[lindex $join 0] eq "riser"} {
+            foreach line [dict keys $found] {
+                dict lappend xs $line [lindex $join 1]
+            }
+        }
+        foreach item $both {
+            lassign $item index x
+            set best ""
+            foreach line [dict keys $found] {
+                if {![dict exists $xs $line]} {
+                    set grow 0.0
+                } else {
+                    set low [tcl::mathfunc::min {*}[dict get $xs $line]]
+                    set high [tcl::mathfunc::max {*}[dict get $xs $line]]
+                    set grow [expr {max(0.0, $low - $x, $x - $high)}]
+                }
+                if {$best eq "" || $grow < $least} {
+                    set best $line
+                    set least $grow
+                }
+            }
+            dict lappend on [list $net $best] [list $index $x]
+        }
+    }
+
+    # lines, vias and risers
+    dict for {net found} $halves {
+        set ys {}
+        dict for {half place} $found {
+            lassign $place layer k
+            set y [expr {0.42 * $k}]
+            lappend ys $y
+            set xs {}
+            if {[dict exists $on [list $net $half]]} {
+                foreach item [dict get $on [list $net $half]] {
+                    lassign $item index x
+                    reach $index $y
+                    if {$layer eq "metal3"} {
+                        adi::via2 $x $y
+                    } else {
+                        adi::stack5 $x $y
+                    }
+                    lappend xs $x
+                }
+            }
+            if {[dict exists $risers $net]} {
+                set x [dict get $risers $net]
+                if {$layer eq "metal3"} {
+                    adi::via2 $x $y
+                } else {
+                    adi::stack5 $x $y
+                }
+                lappend xs $x
+            }
+            if {[llength $xs] == 0} {
+                adi::fail "toggle: line of $net in the $half half has no tap"
+            }
+            set low [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+            set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.145, $low + 0.76)}]
+            adi::paint_box $layer $low [expr {$y - 0.10}] $high [expr {$y + 0.10}]
+        }
+        if {[dict exists $risers $net]} {
+            set x [dict get $risers $net]
+            set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
+            set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+            if {$y1 - $y0 < 1.0} {
+                if {$y0 < $adi::row} {
+                    set y1 [expr {$y0 + 1.0}]
+                } else {
+                    set y0 [expr {$y1 - 1.0}]
+                }
+            }
+            lappend adi::strips [list $net $x $y0 $y1]
+            adi::paint_box metal2 [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] $y1
+        }
+    }
+
+    # M2.d: every strip at least 0.76 um long
+    set index 0
+    foreach strip $adi::strips {
+        lassign $strip net x y0 y1
+        if {$y1 - $y0 < 0.76} {
+            set middle [expr {$y0 < $adi::row ? 1.89 : $adi::height - 1.89}]
+            if {($y0 + $y1) / 2.0 < $middle} {
+                set y1 [expr {$y0 + 0.76}]
+            } else {
+                set y0 [expr {$y1 - 0.76}]
+            }
+            lset adi::strips $index [list $net $x $y0 $y1]
+            adi::paint_box metal2 [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] $y1
+        }
+        incr index
+    }
+}
+
+# pins: the outputs on S1 and S2's output columns, the reset on R1's gate
+# strips, and the clocks on their risers
+proc adi::toggle::pins {pins risers} {
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        set x [lindex $pin 1]
+        foreach strip $adi::strips {
+            lassign $strip strip_net strip_x y0 y1
+            if {$strip_net eq $net && abs($strip_x - $x) < 1e-6} {
+                break
+            }
+        }
+        set direction [expr {[string match RST* $net] ? "input" : "output"}]
+        adi::pin $net metal2 [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] $y1 $direction
+    }
+    foreach net {CK1 CK1_N CK2 CK2_N} {
+        set x [dict get $risers $net]
+        foreach strip $adi::strips {
+            lassign $strip strip_net strip_x y0 y1
+            if {$strip_net eq $net && abs($strip_x - $x) < 1e-6} {
+                adi::pin $net metal2 [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] $y1 input
+            }
+        }
+    }
 }
