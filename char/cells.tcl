@@ -59,6 +59,19 @@ set cells {
             QB_N {function !IQB}
         }
     }
+    adi_tff_x2 {
+        ports {CK1 CK1_N CK2 CK2_N RST RST_N Q Q_N QB QB_N VDD VSS}
+        pairs {CK1 CK1_N CK2 CK2_N RST RST_N}
+        toggle {clock CK1 select CK2 reset RST}
+        axes {{0.05 1.5 10} {0.001 0.01 0.1}}
+        leakage {{RST 1} {} {CK1 1} {CK1 1 CK2 1} {CK2 1}}
+        outputs {
+            Q {function IQ}
+            Q_N {function !IQ}
+            QB {function IQB}
+            QB_N {function !IQB}
+        }
+    }
     adi_hsw1_x1 {
         ports {C C_N Y Y_N VDD VSS}
         pairs {C C_N}

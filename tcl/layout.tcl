@@ -561,15 +561,33 @@ proc adi::strip {net x y0 y1} {
     return [expr {[llength $strips] - 1}]
 }
 
-# stack5: Via2, Via3 and Via4 on one spot, the metal3 and metal4 pads
-# drawn at the least area that M3.d and M4.d allow
+# stack5: Via2, Via3 and Via4 on one spot, the metal4 pad drawn at the
+# least area that M4.d allows; the metal3 pads are drawn by pads5
 proc adi::stack5 {x y} {
     via2 $x $y
-    paint_box metal3 [expr {$x - 0.36}] [expr {$y - 0.10}] [expr {$x + 0.36}] [expr {$y + 0.10}]
     paint_box via3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-    paint_box metal4 [expr {$x - 0.10}] [expr {$y - 0.36}] [expr {$x + 0.10}] [expr {$y + 0.36}]
+    paint_box metal4 [expr {$x - 0.13}] [expr {$y - 0.28}] [expr {$x + 0.13}] [expr {$y + 0.28}]
     paint_box via4 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
     paint_box metal5 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+}
+
+# pads5: the metal3 pads of the via stacks of one metal5 line, each at the
+# least area that M3.d allows, pads closer than M3.b merged into one piece
+proc adi::pads5 {y xs} {
+    set pieces {}
+    foreach x [lsort -real $xs] {
+        set x0 [expr {$x - 0.36}]
+        set x1 [expr {$x + 0.36}]
+        if {[llength $pieces] && $x0 - [lindex $pieces end 1] < 0.215} {
+            lset pieces end 1 $x1
+        } else {
+            lappend pieces [list $x0 $x1]
+        }
+    }
+    foreach piece $pieces {
+        lassign $piece x0 x1
+        paint_box metal3 $x0 [expr {$y - 0.10}] $x1 [expr {$y + 0.10}]
+    }
 }
 
 namespace eval adi::toggle {
@@ -618,7 +636,7 @@ namespace eval adi::toggle {
         SC lower metal3 3 Q lower metal3 3
         SC_N lower metal3 5 CK2_N lower metal3 5
         CK1 lower metal3 7
-        SA lower metal5 2 SB_N lower metal5 2 RST lower metal5 4 CK1_N lower metal5 6
+        SA lower metal5 8 SB_N lower metal5 8 RST lower metal5 4 CK1_N lower metal5 6
         QB_N upper metal3 11 SD_N upper metal3 11
         SC upper metal3 13 Q_N upper metal3 13
         CK2 upper metal3 15
@@ -883,6 +901,9 @@ proc adi::toggle::wire {taps risers width} {
             }
             if {[llength $xs] == 0} {
                 adi::fail "toggle: line of $net in the $half half has no tap"
+            }
+            if {$layer eq "metal5"} {
+                adi::pads5 $y $xs
             }
             set low [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
             set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.145, $low + 0.76)}]
