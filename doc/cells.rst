@@ -36,6 +36,11 @@ Every logic signal X is a pair of wires X and X_N. A switch is closed while its 
      - reversible dual-rail toggle flip-flop with its reset, a quadrature divide-by-two
      - CK1 CK1_N CK2 CK2_N RST RST_N Q Q_N QB QB_N VDD VSS
      - drawn
+   * - adi_tff_x2
+     - 52
+     - adi_tff_x1 with the output switches S1 to S4 at twice the width, for the first stage of a counter
+     - as adi_tff_x1
+     - drawn
    * - adi_esw_x2, adi_esw_x4
      - 4
      - adi_esw_x1 at two and four times the width
@@ -283,7 +288,75 @@ The cell has no gain. Started from its operating point at full supply with no re
 Layout
 ~~~~~~
 
-adi_tff_x1 is an assembly of 18 parts in one row, 72.96 um wide: eight adi_esw_x1 for S1 to S8, six adi_hsw0_x1 for H2 and H4 to H8, two adi_hsw1_x1 for H1 and H3, turned upside down, and two adi_hsw0_x2 for the reset. adi_hsw0_x2 is a part of this cell only, an adi_hsw0_x1 with two fingers a device. The true rails of Q, QB, A to D and the clocks run on Metal3 in the lower half and the complements in the upper half, on the router's Metal3 tracks at y = 0.42k. Each clock has a Metal2 riser on a free track that joins its two lines and carries its pin. The parts are ordered so that the outputs run beside few other switching lines. The outputs carry about 16 fF of wiring each, measured in the RC netlist of ``signoff extract``, against the 2 fF a node of the schematic simulation in the plan.
+adi_tff_x1 and adi_tff_x2 are drawn flat in one row by ``adi::toggle::draw`` from the schematic's 52 devices, with one ptap and one ntap ring in each half around all of that half's devices. Each of S1 to S8 puts one transmission gate in each half at the same x, its nFET gates on one Metal2 strip through both halves and its pFET gates on another, as in adi_esw_x1. Each holder puts its nFET and its pFET in a column of its own, and the holders to logic 1 and logic 0 of Q (H1 and H2) share one column, as do those of QB (H3 and H4), so that their drains share a strip. The slots run from left to right as follows, where flipped means the true rail's devices are in the upper half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Slots
+   * - QB side
+     - R2, H7 flipped, H5, H3 and H4, S5, S7
+   * - clocks
+     - S3, S1, S2, S4, with the risers of CK1 and CK1_N between S3 and S1
+   * - Q side
+     - S8 flipped, S6 flipped, H6 flipped, H1 and H2, H8, R1
+
+Q and QB run in the lower half and Q_N and QB_N in the upper half, so the two rails of a signal never share a half. The nets are carried on Metal3 on the odd tracks of each half and on Metal5 on the even ones (y = 0.42k), so every line has a free track on either side on its own layer. CK2 runs only in the upper half and CK2_N only in the lower half. CK1, CK1_N, SC, SC_N and SD cross the middle rail on a Metal2 riser of their own, and SD_N on the pFET gate strip of S4. Every clock pin is on its own riser track. Q and Q_N are on the output columns of S1, QB and QB_N on those of S2, and RST and RST_N on the gate strips of R1. adi_tff_x2 draws S1 to S4 with four fingers a device, and is 3.84 um wider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First drawing (eighteen parts)
+     - adi_tff_x1
+     - adi_tff_x2
+   * - size (um)
+     - 72.96 by 7.56
+     - 41.28 by 7.56
+     - 45.12 by 7.56
+   * - area (um2)
+     - 551.58
+     - 312.08
+     - 341.11
+   * - Q wiring, to supplies and coupling (fF)
+     - 2.98 and 12.76
+     - 2.66 and 9.88
+     - 2.86 and 13.10
+   * - Q_N
+     - 3.32 and 13.42
+     - 2.80 and 9.66
+     - 3.01 and 12.91
+   * - QB
+     - 4.70 and 11.71
+     - 3.50 and 7.89
+     - 3.85 and 10.85
+   * - QB_N
+     - 3.52 and 13.00
+     - 2.81 and 9.49
+     - 3.04 and 12.60
+   * - CK1
+     - 1.53 and 14.61
+     - 1.48 and 11.20
+     - 1.99 and 17.60
+   * - CK1_N
+     - 1.69 and 14.47
+     - 1.55 and 13.67
+     - 2.06 and 21.08
+   * - CK2
+     - 1.87 and 18.12
+     - 1.42 and 10.81
+     - 1.43 and 11.67
+   * - CK2_N
+     - 1.92 and 17.19
+     - 1.22 and 11.71
+     - 1.24 and 12.56
+   * - loss per output period at 1 ns edges, typ_1p20V_25C (fJ)
+     - 45.0
+     - 29.7
+     - 32.9
+
+The wiring was measured by ``tclsh tcl/wiring.tcl build/extracted/CELL.spice NET ...`` on the netlists of ``signoff extract``, the first drawing's at commit "Locked limits with the counter rows" and the others at commit "adi_tff_x2 from the same drawing". Capacitors to VDD and VSS count as to supplies and all others as coupling. The loss is that of ``tclsh benches/tff_toggle.tcl typ_1p20V_25C`` on the same netlists, for adi_tff_x2 from a copy of that bench with the cell renamed. The flat drawing takes a fifth off the wiring of Q and a fifth to two fifths off that of the clocks, but the Q line still runs about 22 um across the Q side and its coupling to the select lines and CK2_N remains the larger part.
 
 Bench
 ~~~~~
@@ -306,22 +379,22 @@ benches/tff_toggle.tcl runs on the netlist of ``signoff extract`` at each corner
      - 1, 1
      - 1, 1
    * - loss per output period at 0.5 ns edges (fJ)
-     - 78.3
-     - 90.2
+     - 53.0
+     - 63.4
    * - at 1 ns
-     - 45.0
-     - 58.3
+     - 29.7
+     - 39.5
    * - at 2 ns
-     - 24.0
-     - 33.7
+     - 15.7
+     - 22.3
    * - at 4 ns
-     - 12.5
-     - 18.3
+     - 8.1
+     - 12.0
    * - reverse loss at 1 ns (fJ)
-     - 45.0
-     - 58.1
+     - 29.6
+     - 39.5
    * - loss_fall_ratio
-     - 0.575
-     - 0.647
+     - 0.560
+     - 0.623
 
-The figures were printed by ``tclsh benches/tff_toggle.tcl CORNER``, which took 51 s of one core at each corner. A fortieth of an edge at reltol 1e-4 moved every loss by 1.4% or less and took 90 s. The loss at 1 ns is 5.6 times the 8.0 fJ of the schematic simulation in the plan. The outputs carry eight times the 2 fF of wiring that simulation assumed, and the loss of a switch grows with the square of the capacitance it moves. tests/second.test compares the loss at 4 ns edges with R_avg V^2 / T times the sum of C^2 over the transitions of each switched net, taking C from the wiring of the RC netlist and the device capacitance of the pins on the net, and finds 12.1 fJ against the bench's 12.5 fJ.
+The figures were printed by ``tclsh benches/tff_toggle.tcl CORNER`` on the flat drawing of adi_tff_x1 (commit "adi_tff_x2 from the same drawing"), about a minute of one core at each corner. On the first drawing, eighteen abutted parts, the same bench gave 78.3, 45.0, 24.0 and 12.5 fJ at typ_1p20V_25C, and a fortieth of an edge at reltol 1e-4 moved every loss by 1.4% or less. The loss at 1 ns is now 3.7 times the 8.0 fJ of the schematic simulation in the plan. The outputs still carry about six times the 2 fF of wiring that simulation assumed, and the loss of a switch grows with the square of the capacitance it moves. The comparison of tests/second.test (R_avg V^2 / T times the sum of C^2, 12.1 fJ against the bench's 12.5 fJ at 4 ns) was made on the first drawing and has not been run again on the flat one. A copy of the bench with the cell renamed gives count_ok = 1 and reverse_ok = 1 for adi_tff_x2 at typ_1p20V_25C.

@@ -103,6 +103,12 @@ Layout sources (layout/CELL.tcl) hold the cell's record and the calls below and 
      - a cell made of abutted library cells: its outline, an instance drawn from the part's own layout source, upright or turned upside down about the middle rail, a part's pin made a port, and where a part's pin lies
    * - ``adi::reach``, ``adi::line``
      - a Via2 on a part's Metal2 pin at a given height, the pin carried along its track where it falls short, and a Metal3 line joining such vias
+   * - ``adi::use``
+     - the sizing record of the next devices, refused where its finger widths or diffusion space differ from the cell's
+   * - ``adi::strip``, ``adi::stack5``, ``adi::pads5``
+     - a Metal2 piece of a net kept in a table for the lines to tap, a via stack from Metal2 to Metal5, and the Metal3 pads of one Metal5 line
+   * - ``adi::toggle::draw name record``
+     - adi_tff_x1 or adi_tff_x2, with S1 to S4 drawn from the record given
 
 The generator draws the heads of a multi-finger device 0.21 um apart on its 0.51 um contact pitch. The GatPoly bar spans all heads from 0.07 um off the diffusion, so the only GatPoly gap left between fingers is the 0.38 um between the gate stems. Signal pins are on Metal2 tracks at x = 0.48k in cell coordinates, the vertical Metal2 grid of the kit's own flow configuration (its tracks.info puts Metal2 at a pitch of 0.48 um with no offset, and cells sit on 0.48 um sites). The tracks on the two side edges, k = 0 and k = width/0.48, stay empty. The contact pitch of 0.51 um does not match the track pitch, so a column 0.03 um off its track is drawn 0.26 um wide, evenly about the track, and the pin's centre stays on it. Metal1 tracks are horizontal at y = 0.42k.
 
@@ -111,7 +117,7 @@ LEF abstracts are written by ``lef write`` without ``-pinonly``, so each port ho
 Cells as built
 --------------
 
-The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. Along a signal net the resistance of that netlist from the port to any device terminal is at most 76 Ohm (CK2_N of adi_tff_x1), small against the switches' kilohms. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
+The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. Along a signal net the resistance of that netlist from the port to any device terminal was at most 76 Ohm (CK2_N of the first drawing of adi_tff_x1, eighteen abutted parts), small against the switches' kilohms. It has not been measured again on the flat drawing of adi_tff_x1 and adi_tff_x2. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
 
 .. list-table::
    :header-rows: 1
@@ -159,18 +165,27 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 22.66
      - 0.38
    * - adi_tff_x1
-     - its parts' records
-     - as its parts
-     - 72.96 by 7.56
-     - 551.58
-     - 135.63
+     - S1 to S8 and the reset w_n 0.68, H1 to H8 w_n 0.34, all gamma 1, spacing 2
+     - 2 of 0.34 and 1 of 0.34, as n
+     - 41.28 by 7.56
+     - 312.08
+     - 102.32
+     - 0.38
+   * - adi_tff_x2
+     - adi_tff_x1 with S1 to S4 at w_n 1.36, fingers 4
+     - S1 to S4 4 of 0.34, the rest as adi_tff_x1
+     - 45.12 by 7.56
+     - 341.11
+     - 124.38
      - 0.38
 
-Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, which the LEF covers as obstructions, and in adi_sr6_x1 for S and S_N, which are part of those ports.
+The rows of adi_tff_x1 and adi_tff_x2 were measured on the layouts of commit "adi_tff_x2 from the same drawing", with the template probe of tests/placement.test for size and GatPoly space and ``tclsh tcl/wiring.tcl`` on the netlists of ``signoff extract signoff/adi.toml adi_tff_x1 adi_tff_x2`` for wiring.
 
-The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, and adi_tff_x1 abuts eighteen switches and half switches, two of them upside down (doc/cells.rst).
+Metal3 is used inside the small cells only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, which the LEF covers as obstructions, and in adi_sr6_x1 for S and S_N, which are part of those ports. The flip-flops carry all their nets on Metal3 and Metal5 lines (doc/cells.rst). A via stack to Metal5 has a Metal3 pad of 0.72 by 0.20 um and a Metal4 pad of 0.26 by 0.56 um, the least areas that M3.d and M4.d allow, and the Metal3 pads of one line that come closer than M3.b are drawn as one piece.
+
+The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, and adi_tff_x1 and adi_tff_x2 are drawn flat from one procedure, ``adi::toggle::draw`` (doc/cells.rst).
 
 Blocks
 ------
 
-A block keeps every via stack of its supply grid 0.24 um or more from the outline of each library cell, 0.24 um being the widest Metal2 to Metal5 spacing that the kit's tech LEF asks of a stack's pads. A stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail. Every cell of the library joins its two halves with Metal2 across its middle rail, and adi_flatch_x1, adi_sr6_x1 and adi_tff_x1 carry Metal2 or Metal3 within 0.32 um of the centre line of an outer rail, so a stack over a cell shorts a net to a supply or breaks the spacing rules. pdngen does not read cell metal and the detailed router reports no short between two fixed shapes, so only the block's LVS and DRC would find it. The block flow (doc/block.rst) takes such stacks out after detailed placement and runs the rails on to the core ring, where each rail keeps its stacks outside the core.
+A block keeps every via stack of its supply grid 0.24 um or more from the outline of each library cell, 0.24 um being the widest Metal2 to Metal5 spacing that the kit's tech LEF asks of a stack's pads. A stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail. Every cell of the library joins its two halves with Metal2 across its middle rail, and adi_flatch_x1, adi_sr6_x1, adi_tff_x1 and adi_tff_x2 carry Metal2 or Metal3 within 0.32 um of the centre line of an outer rail, so a stack over a cell shorts a net to a supply or breaks the spacing rules. pdngen does not read cell metal and the detailed router reports no short between two fixed shapes, so only the block's LVS and DRC would find it. The block flow (doc/block.rst) takes such stacks out after detailed placement and runs the rails on to the core ring, where each rail keeps its stacks outside the core.

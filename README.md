@@ -13,7 +13,8 @@ Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit'
 | adi_hsw1_x1 | 2 | half switch to logic 1, Y to VDD and Y_N to VSS while C = 1 | 3.84 by 7.56 |
 | adi_flatch_x1 | 8 | floating latch on Y and Y_N, held while D1 = 0 and D2 = 0 | 5.28 by 7.56 |
 | adi_sr6_x1 | 18 | one stage of the six-phase chain, with its latch and reset | 17.76 by 7.56 |
-| adi_tff_x1 | 52 | reversible toggle flip-flop, a quadrature divide-by-two, with its reset | 72.96 by 7.56 |
+| adi_tff_x1 | 52 | reversible toggle flip-flop, a quadrature divide-by-two, with its reset | 41.28 by 7.56 |
+| adi_tff_x2 | 52 | adi_tff_x1 with the output switches S1 to S4 at twice the width | 45.12 by 7.56 |
 
 Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The reference manual is in doc/.
 
