@@ -716,14 +716,18 @@ proc adi::toggle::draw {name output} {
             if {$fingers != 2 && $fingers != 4} {
                 adi::fail "toggle: $part takes 2 or 4 fingers, not $fingers"
             }
-            set out_track [adi::track [expr {$first + 2}]]
             foreach half $halves in [list $in_true $in_comp] out [list $out_true $out_comp] {
                 adi::device n$part$half nmos $half $x
                 adi::device p$part$half pmos $half $x
                 for {set i 0} {$i <= $fingers} {incr i} {
                     set column [lindex [adi::info n$part$half columns] $i]
                     set net [expr {$i % 2 ? $out : $in}]
-                    set at [expr {$i == 1 ? $out_track : $column}]
+                    # the outer columns of a four-finger device sit 0.06 um
+                    # off their tracks, too far to widen about them
+                    set at [adi::track [expr {round($column / $adi::site)}]]
+                    if {abs($at - $column) > 0.05} {
+                        set at $column
+                    }
                     lassign [adi::column $at $i n$part$half p$part$half] y0 y1
                     lappend taps [list $net $half [adi::strip $net $at $y0 $y1]]
                     if {$i == 1 && $part in {S1 S2}} {
