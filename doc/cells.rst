@@ -321,42 +321,46 @@ Q and QB run in the lower half and Q_N and QB_N in the upper half, so the two ra
      - 341.11
    * - Q wiring, to supplies and coupling (fF)
      - 2.98 and 12.76
-     - 2.66 and 9.88
-     - 2.86 and 13.10
+     - 2.65 and 10.32
+     - 2.86 and 13.36
    * - Q_N
      - 3.32 and 13.42
-     - 2.80 and 9.66
-     - 3.01 and 12.91
+     - 2.79 and 10.09
+     - 3.01 and 13.16
    * - QB
      - 4.70 and 11.71
-     - 3.50 and 7.89
-     - 3.85 and 10.85
+     - 3.50 and 8.32
+     - 3.86 and 11.10
    * - QB_N
      - 3.52 and 13.00
-     - 2.81 and 9.49
-     - 3.04 and 12.60
+     - 2.80 and 9.92
+     - 3.04 and 12.85
    * - CK1
      - 1.53 and 14.61
-     - 1.48 and 11.20
-     - 1.99 and 17.60
+     - 1.50 and 12.11
+     - 1.98 and 18.01
    * - CK1_N
      - 1.69 and 14.47
-     - 1.55 and 13.67
-     - 2.06 and 21.08
+     - 1.57 and 14.50
+     - 2.05 and 21.49
    * - CK2
      - 1.87 and 18.12
-     - 1.42 and 10.81
-     - 1.43 and 11.67
+     - 1.45 and 11.70
+     - 1.45 and 12.59
    * - CK2_N
      - 1.92 and 17.19
-     - 1.22 and 11.71
-     - 1.24 and 12.56
+     - 1.24 and 12.63
+     - 1.25 and 13.48
+   * - Liberty pin capacitance of CK1, CK1_N, CK2 and CK2_N, typ_1p20V_25C (fF)
+     - 45.5, 45.4, 47.7, 46.1
+     - 38.0, 40.6, 35.3, 35.0
+     - not characterised
    * - loss per output period at 1 ns edges, typ_1p20V_25C (fJ)
      - 45.0
-     - 29.7
-     - 32.9
+     - 30.6
+     - 33.3
 
-The wiring was measured by ``tclsh tcl/wiring.tcl build/extracted/CELL.spice NET ...`` on the netlists of ``signoff extract``, the first drawing's at commit "Locked limits with the counter rows" and the others at commit "adi_tff_x2 from the same drawing". Capacitors to VDD and VSS count as to supplies and all others as coupling. The loss is that of ``tclsh benches/tff_toggle.tcl typ_1p20V_25C`` on the same netlists, for adi_tff_x2 from a copy of that bench with the cell renamed. The flat drawing takes a fifth off the wiring of Q and a fifth to two fifths off that of the clocks, but the Q line still runs about 22 um across the Q side and its coupling to the select lines and CK2_N remains the larger part.
+The wiring was measured by ``tclsh tcl/wiring.tcl build/extracted/CELL.spice NET ...`` on the netlists of ``signoff extract``, the first drawing's at commit "Locked limits with the counter rows" and the others at commit "Flip-flop columns within 0.05 um of a track widened". Capacitors to VDD and VSS count as to supplies and all others as coupling. The pin capacitance of the first drawing is that of the committed Liberty view, and that of adi_tff_x1 was written by ``tclsh char/char.tcl run typ_1p20V_25C adi_tff_x1`` and ``tclsh char/char.tcl liberty typ_1p20V_25C adi_tff_x1`` on the netlist of commit "adi_tff_x2 from the same drawing", before the columns were widened. The loss is that of ``tclsh benches/tff_toggle.tcl typ_1p20V_25C`` on the same netlists, for adi_tff_x2 from a copy of that bench with the cell renamed. The flat drawing takes a sixth off the wiring of Q and a sixth to a third off that of the clocks, but the Q line still runs about 22 um across the Q side and its coupling to the select lines and CK2_N remains the larger part.
 
 Bench
 ~~~~~
@@ -379,22 +383,22 @@ benches/tff_toggle.tcl runs on the netlist of ``signoff extract`` at each corner
      - 1, 1
      - 1, 1
    * - loss per output period at 0.5 ns edges (fJ)
-     - 53.0
-     - 63.4
+     - 54.5
+     - 64.8
    * - at 1 ns
-     - 29.7
-     - 39.5
+     - 30.6
+     - 40.5
    * - at 2 ns
-     - 15.7
-     - 22.3
+     - 16.1
+     - 22.9
    * - at 4 ns
-     - 8.1
-     - 12.0
+     - 8.3
+     - 12.4
    * - reverse loss at 1 ns (fJ)
-     - 29.6
-     - 39.5
+     - 30.5
+     - 40.5
    * - loss_fall_ratio
-     - 0.560
-     - 0.623
+     - 0.561
+     - 0.625
 
-The figures were printed by ``tclsh benches/tff_toggle.tcl CORNER`` on the flat drawing of adi_tff_x1 (commit "adi_tff_x2 from the same drawing"), about a minute of one core at each corner. On the first drawing, eighteen abutted parts, the same bench gave 78.3, 45.0, 24.0 and 12.5 fJ at typ_1p20V_25C, and a fortieth of an edge at reltol 1e-4 moved every loss by 1.4% or less. The loss at 1 ns is now 3.7 times the 8.0 fJ of the schematic simulation in the plan. The outputs still carry about six times the 2 fF of wiring that simulation assumed, and the loss of a switch grows with the square of the capacitance it moves. The comparison of tests/second.test (R_avg V^2 / T times the sum of C^2, 12.1 fJ against the bench's 12.5 fJ at 4 ns) was made on the first drawing and has not been run again on the flat one. A copy of the bench with the cell renamed gives count_ok = 1 and reverse_ok = 1 for adi_tff_x2 at typ_1p20V_25C.
+The figures were printed by ``tclsh benches/tff_toggle.tcl CORNER`` on the flat drawing of adi_tff_x1 (commit "Flip-flop columns within 0.05 um of a track widened"), about a minute of one core at each corner. On the first drawing, eighteen abutted parts, the same bench gave 78.3, 45.0, 24.0 and 12.5 fJ at typ_1p20V_25C, and a fortieth of an edge at reltol 1e-4 moved every loss by 1.4% or less. The loss at 1 ns is now 3.8 times the 8.0 fJ of the schematic simulation in the plan. The outputs still carry about six times the 2 fF of wiring that simulation assumed, and the loss of a switch grows with the square of the capacitance it moves. The comparison of tests/second.test (R_avg V^2 / T times the sum of C^2, 12.1 fJ against the bench's 12.5 fJ at 4 ns) was made on the first drawing and has not been run again on the flat one. A copy of the bench with the cell renamed gives count_ok = 1 and reverse_ok = 1 for adi_tff_x2 at typ_1p20V_25C.

@@ -169,17 +169,17 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 2 of 0.34 and 1 of 0.34, as n
      - 41.28 by 7.56
      - 312.08
-     - 102.32
+     - 105.83
      - 0.38
    * - adi_tff_x2
      - adi_tff_x1 with S1 to S4 at w_n 1.36, fingers 4
      - S1 to S4 4 of 0.34, the rest as adi_tff_x1
      - 45.12 by 7.56
      - 341.11
-     - 124.38
+     - 127.06
      - 0.38
 
-The rows of adi_tff_x1 and adi_tff_x2 were measured on the layouts of commit "adi_tff_x2 from the same drawing", with the template probe of tests/placement.test for size and GatPoly space and ``tclsh tcl/wiring.tcl`` on the netlists of ``signoff extract signoff/adi.toml adi_tff_x1 adi_tff_x2`` for wiring.
+The rows of adi_tff_x1 and adi_tff_x2 were measured on the layouts of commit "Flip-flop columns within 0.05 um of a track widened", with the template probe of tests/placement.test for size and GatPoly space and ``tclsh tcl/wiring.tcl`` on the netlists of ``signoff extract signoff/adi.toml adi_tff_x1 adi_tff_x2`` for wiring.
 
 Metal3 is used inside the small cells only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, which the LEF covers as obstructions, and in adi_sr6_x1 for S and S_N, which are part of those ports. The flip-flops carry all their nets on Metal3 and Metal5 lines (doc/cells.rst). A via stack to Metal5 has a Metal3 pad of 0.72 by 0.20 um and a Metal4 pad of 0.26 by 0.56 um, the least areas that M3.d and M4.d allow, and the Metal3 pads of one line that come closer than M3.b are drawn as one piece.
 
