@@ -1,6 +1,6 @@
 set top adi_block
 set netlist block/adi_block.v
-set cells {adi_esw_x1 adi_hsw0_x1 adi_hsw1_x1 adi_flatch_x1 adi_sr6_x1 adi_tff_x1}
+set cells {adi_esw_x1 adi_hsw0_x1 adi_hsw1_x1 adi_flatch_x1 adi_sr6_x1 adi_tff_x1 adi_tff_x2}
 set out build/block
 set seed 42
 

@@ -19,7 +19,7 @@ module adi_block (
 	wire s11_n, s12, s12_n, s13, s13_n, s14, s14_n, s15, s15_n;
 
 	// counter, each stage clocked by the outputs of the one before
-	adi_tff_x1 count1 (.CK1(CK1), .CK1_N(CK1_N), .CK2(CK2), .CK2_N(CK2_N),
+	adi_tff_x2 count1 (.CK1(CK1), .CK1_N(CK1_N), .CK2(CK2), .CK2_N(CK2_N),
 		.RST(COUNT_RST), .RST_N(COUNT_RST_N), .Q(Q1), .Q_N(Q1_N), .QB(QB1), .QB_N(QB1_N));
 	adi_tff_x1 count2 (.CK1(Q1), .CK1_N(Q1_N), .CK2(QB1), .CK2_N(QB1_N),
 		.RST(COUNT_RST), .RST_N(COUNT_RST_N), .Q(Q2), .Q_N(Q2_N), .QB(QB2), .QB_N(QB2_N));

@@ -104,7 +104,7 @@ The grid is that of the kit's flow configuration (libs.tech/librelane/config.tcl
 
 Each rail is joined to the TopMetal1 of its own net by a via stack wherever the two cross, and the stripes of both layers are joined where they cross. The ring needs a core of at least 100 um each way and takes 16.5 um outside it, so the flow refuses a smaller core and keeps a margin of 20 um or more.
 
-A stack puts pads on Metal2 to Metal5 over its rail, where the library cells carry their own Metal2 and Metal3, and pdngen does not read cell metal. After detailed placement the flow therefore takes out every stack within the clearance that doc/template.rst gives for library cells, and stops if a rail is left with no stack. The rails run on to the ring, which is outside the core, so every rail keeps at least its two stacks under the ring wherever the cells are placed. In this block 22 stacks were taken out. Keeping the cells out of a band under each stripe cannot serve, because a pair of stripes leaves 67.2 um to the next pair and adi_tff_x1 is 72.96 um wide.
+A stack puts pads on Metal2 to Metal5 over its rail, where the library cells carry their own Metal2 and Metal3, and pdngen does not read cell metal. After detailed placement the flow therefore takes out every stack within the clearance that doc/template.rst gives for library cells, and stops if a rail is left with no stack. The rails run on to the ring, which is outside the core, so every rail keeps at least its two stacks under the ring wherever the cells are placed. In this block 22 stacks were taken out. Keeping the cells out of a band under each stripe was ruled out while adi_tff_x1 was drawn as eighteen parts, 72.96 um wide, more than the 67.2 um that a pair of stripes leaves to the next pair. The flat drawing is 41.28 um wide, and the stack rule is kept, since it leaves the placer the whole core.
 
 Cell views
 ----------

@@ -150,7 +150,7 @@ Row 17 carries the number of the review of the flip-flop, block and loop work. R
    * - d
      - A via stack from a Metal1 rail to a TopMetal1 stripe puts pads on Metal2 to Metal5 over the rail, across the Metal2 and Metal3 that the library cells carry over their middle rail and near their outer rails. pdngen reads no cell metal and the router does not report a short between fixed shapes. On the block with the kit's grid and no rule, LVS found COUNT_RST_N shorted to VDD and the kit's deck found five M2.b violations.
      - high
-     - After detailed placement the block flow takes out every stack within 0.24 um of a library cell's outline and runs the rails on to the core ring, so that each rail keeps stacks outside the core (doc/template.rst, Blocks). Bands kept free of cells under the stripes would leave 67.2 um, less than the 72.96 um of adi_tff_x1.
+     - After detailed placement the block flow takes out every stack within 0.24 um of a library cell's outline and runs the rails on to the core ring, so that each rail keeps stacks outside the core (doc/template.rst, Blocks). Bands kept free of cells under the stripes would have left 67.2 um, less than the 72.96 um of the first adi_tff_x1 drawing.
      - ``tests/block.test``: in block-band-runs, -hazard, -apart and -fed, an adi_sr6_x1 fixed across a pair of stripes loses its three stacks, no supply pad comes within 0.24 um of it and every rail keeps a stack. signoff's routed check passes DRC and LVS (512 devices) on the block, from which 20 stacks were taken out.
    * - e
      - A buffer, a resized cell or a tie cell on a power-clock or dual-rail net turns an adiabatic edge into a conventional one.

@@ -217,14 +217,14 @@ foreach cell [library_cells] {
 # the block
 set netlist [netlist_instances block/adi_block.v]
 
-test block-netlist-cells {the block holds every row cell of the library, four counter stages and sixteen chain stages} {
+test block-netlist-cells {the block holds every row cell of the library, a tapered counter of four stages and sixteen chain stages} {
     set counts [dict create]
     dict for {name entry} $netlist {
         dict incr counts [lindex $entry 0]
     }
     list [lmap cell [library_cells] {expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}}] \
-        [dict get $counts adi_tff_x1] [dict get $counts adi_sr6_x1]
-} {{1 1 1 1 16 4} 4 16}
+        [lindex [dict get $netlist count1] 0] [dict get $counts adi_tff_x1] [dict get $counts adi_sr6_x1]
+} {{1 1 1 1 16 3 1} adi_tff_x2 3 16}
 test block-netlist-chain {stage i of the chain takes phases i and i+1 and its neighbours' pulses} {
     set wrong {}
     for {set i 0} {$i < 16} {incr i} {

@@ -28,14 +28,14 @@ module adi_tff_x1 (CK1, CK1_N, CK2, CK2_N, RST, RST_N, Q, Q_N, QB, QB_N);
 	assign QB_N = ~iqb;
 
 	specify
-		(posedge CK1 => (Q : CK1)) = (0.3038, 0.3125);
-		(negedge CK1 => (Q : CK1)) = (0.3026, 0.3166);
-		(posedge CK1 => (Q_N : CK1)) = (0.3114, 0.3174);
-		(negedge CK1 => (Q_N : CK1)) = (0.312, 0.3202);
-		(posedge CK1 => (QB : CK1)) = (0.3263, 0.3017);
-		(negedge CK1 => (QB : CK1)) = (0.2865, 0.3325);
-		(posedge CK1 => (QB_N : CK1)) = (0.3133, 0.3115);
-		(negedge CK1 => (QB_N : CK1)) = (0.3015, 0.3209);
+		(posedge CK1 => (Q : CK1)) = (0.2825, 0.2933);
+		(negedge CK1 => (Q : CK1)) = (0.2818, 0.2907);
+		(posedge CK1 => (Q_N : CK1)) = (0.2817, 0.2922);
+		(negedge CK1 => (Q_N : CK1)) = (0.2786, 0.2915);
+		(posedge CK1 => (QB : CK1)) = (0.2742, 0.2847);
+		(negedge CK1 => (QB : CK1)) = (0.2736, 0.2838);
+		(posedge CK1 => (QB_N : CK1)) = (0.2779, 0.2928);
+		(negedge CK1 => (QB_N : CK1)) = (0.281, 0.289);
 	endspecify
 endmodule
 `endcelldefine

@@ -28,14 +28,14 @@ module adi_tff_x2 (CK1, CK1_N, CK2, CK2_N, RST, RST_N, Q, Q_N, QB, QB_N);
 	assign QB_N = ~iqb;
 
 	specify
-		(posedge CK1 => (Q : CK1)) = (0.3038, 0.3125);
-		(negedge CK1 => (Q : CK1)) = (0.3026, 0.3166);
-		(posedge CK1 => (Q_N : CK1)) = (0.3114, 0.3174);
-		(negedge CK1 => (Q_N : CK1)) = (0.312, 0.3202);
-		(posedge CK1 => (QB : CK1)) = (0.3263, 0.3017);
-		(negedge CK1 => (QB : CK1)) = (0.2865, 0.3325);
-		(posedge CK1 => (QB_N : CK1)) = (0.3133, 0.3115);
-		(negedge CK1 => (QB_N : CK1)) = (0.3015, 0.3209);
+		(posedge CK1 => (Q : CK1)) = (0.1829, 0.1951);
+		(negedge CK1 => (Q : CK1)) = (0.1827, 0.1924);
+		(posedge CK1 => (Q_N : CK1)) = (0.1821, 0.1935);
+		(negedge CK1 => (Q_N : CK1)) = (0.1795, 0.1931);
+		(posedge CK1 => (QB : CK1)) = (0.1773, 0.1893);
+		(negedge CK1 => (QB : CK1)) = (0.1777, 0.1872);
+		(posedge CK1 => (QB_N : CK1)) = (0.179, 0.1938);
+		(negedge CK1 => (QB_N : CK1)) = (0.1809, 0.1908);
 	endspecify
 endmodule
 `endcelldefine
