@@ -4,6 +4,9 @@ lappend auto_path [file join $root tcl]
 package require adi
 
 set edges {1e-9 2e-9 4e-9 8e-9 16e-9}
+# The largest step is a whole edge, the spacing of the clock corners, since
+# reltol and not the step sets the time points; half of it moves no loss
+# by more than 1%.
 set edge_steps 1
 set plain {adi_tff_x1 adi_tff_x1 adi_tff_x1 adi_tff_x1}
 set tapered {adi_tff_x2 adi_tff_x1 adi_tff_x1 adi_tff_x1}

@@ -15,6 +15,9 @@ namespace eval adi::counter {
     variable margin 0.1
 
     variable sources {vdd vss rst rst_n ck1 ck1_n ck2 ck2_n}
+
+    # the options of the flip-flop bench, with KLU, which halves the time
+    # of a run of four stages and gives the same energies
     variable options {klu reltol=1e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-18}
 }
 
