@@ -1,0 +1,239 @@
+Ripple counter
+==============
+
+The four-bit ripple counter is four toggle flip-flops in a line. Stage 1 takes the dual-rail quadrature clocks, and each later stage takes its CK1 pair from Q of the stage before and its CK2 pair from QB. RST and RST_N are common to all stages. The cell of each stage is a parameter of the deck writer (adi::counter::deck in tcl/counter.tcl), so the plain counter of four adi_tff_x1 and the tapered counter with adi_tff_x2 first are one deck. The counter_energy bench runs both, and the counter4 yield bench is to reuse the same writer at one edge time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CK1, CK1_N
+     - CK2, CK2_N
+     - Q, Q_N
+     - QB, QB_N
+   * - 1
+     - ck1, ck1_n (source)
+     - ck2, ck2_n (source)
+     - q1, q1_n
+     - qb1, qb1_n
+   * - 2
+     - q1, q1_n
+     - qb1, qb1_n
+     - q2, q2_n
+     - qb2, qb2_n
+   * - 3
+     - q2, q2_n
+     - qb2, qb2_n
+     - q3, q3_n
+     - qb3, qb3_n
+   * - 4
+     - q3, q3_n
+     - qb3, qb3_n
+     - q4, q4_n
+     - qb4, qb4_n
+
+The outputs of stage 4 carry no load.
+
+Clocks and reset
+----------------
+
+The clocks of stage 1 are the trapezoids of the flip-flop's switch table, with edges of one unit T and a period of eight units, CK2 lagging CK1 by two units. A count is one clock period, and the word Q4..Q1 steps once in each count, on the rising edge of CK1. The run starts from the operating point at full supply with RST at 1, which clears Q and QB of every stage. RST falls over the seventh edge while CK1 and CK2 are 0, and CK1 first rises in the tenth edge. The first count after the reset moves every stage at once, from 0000 to 1111, and settles the counter. Sixteen counts follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge (units of T)
+     - Event
+   * - 0 to 6
+     - RST at 1, clocks at 0
+   * - 6 to 7
+     - RST falls
+   * - 9 to 10
+     - CK1 rises, count 0 (settling)
+   * - 17 + 8 (k - 1)
+     - CK1 rises, count k, for k from 1 to 16
+   * - 16.5 to 144.5
+     - loss window, sixteen counts
+   * - 145
+     - end of the run
+
+With CK2 lagging CK1, Q of a stage rises a quarter output period before QB, and the word on Q counts down (Cell list, Count direction). A state is read half an edge before each rise of CK1, where the word has been still for six edges, and once more after the last count, which gives eighteen states from the reset onwards. A bit is 1 where Q lies within 10% of the supply of VDD and Q_N within 10% of 0 V, 0 the other way round, and unresolved otherwise (adi::counter::states). The order check (adi::counter::order) takes the states in turn and requires each to be one step down from the last, modulo 16, no bit to be unresolved, at least seventeen states and sixteen distinct ones among them. order_ok is 1 only when both counters pass at every edge time.
+
+Energy per count
+----------------
+
+The loss per count is the energy balance of every source (VDD, VSS, RST, RST_N, CK1, CK1_N, CK2 and CK2_N), the integral of V times I over the window from the state before count 1 to the state after count 16, divided by sixteen. Both ends of the window hold the state 1111 with the clocks at rest, so the energy stored in the counter is the same at both ends. The VDD share is the integral of VDD's power alone over the same window, divided by sixteen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - order_ok
+     - 1 when both counters step down by one in every count at every edge time
+   * - loss_fj_N
+     - loss per count of the plain counter at edges of N ns (fJ)
+   * - vdd_loss_fj_N
+     - VDD's share of loss_fj_N (fJ)
+   * - taper_loss_fj_N, taper_vdd_loss_fj_N
+     - the same for the tapered counter
+   * - steps_per_edge
+     - edge time over the largest time step
+
+N is 1, 2, 4, 8 and 16. The bench exits with status 1 when a netlist, a simulation, a waveform file or an energy is missing or garbled, or a loss is not positive.
+
+The ladder
+~~~~~~~~~~
+
+Every rising edge of CK1 ripples through the stages in the same ramp. The closed output switch of stage 1 carries the charge of its own output net and of every later net that moves with it, since each such net is charged through the switches of all the stages before it. In the slow limit, a ramp of duration T through a chain of switches of resistance R dissipates
+
+.. math::
+
+   E = \frac{R V^2}{T} \sum_{k} \Big( \sum_{j \ge k} C_j \Big)^2 ,
+
+where C_j is the capacitance of the j-th net of the chain and the outer sum runs over the closed switches. For n equal stages this is n(n+1)(2n+1)/6 times R C^2 V^2 / T, 7.5 times four single switches for n = 4. A net between two stages is the output net of one stage and the clock net of the next. On an edge of CK2 a stage moves two select nodes, each through its own switch, and the chain ends there.
+
+tests/counter.test works this sum out over the sixteen counts with a model of the switch table, on both rails of every edge. C of each net of adi_tff_x1 is its wiring in the RC netlist of ``signoff extract``, a coupling capacitor counted on both of its nets, and the device capacitance of the part pins on it, which is the part's Liberty pin capacitance less the part's own wiring on that pin (the open-switch end of the range for a data pin). R is the swing average of R(v) of a closed adi_esw_x1 at the typical corner, 4.997 kOhm. The output nets carry 21.9 to 22.8 fF and the clock nets 18.5 to 22.4 fF, so a net between two stages carries 40 to 45 fF. The sum of C^2 per count is 6.80e-26 F^2, which gives 30.6 fJ at 16 ns edges against the bench's 30.8 fJ. The test accepts 30%, and the same sum at 8 ns edges (61.2 fJ) fails it. At 8 ns the bench reads 55.3 fJ, 10% under the sum, and at 1 ns 185.6 fJ against 489 fJ, because at short edges the outputs lag the clocks and the slow limit no longer holds.
+
+Results
+-------
+
+The figures below were printed by ``tclsh benches/counter_energy.tcl CORNER adi_tff_x1`` at commit 0222f9d on the RC netlists of the first adi_tff_x1 drawing. The second argument puts adi_tff_x1 in place of adi_tff_x2 as the first cell of the tapered counter, since adi_tff_x2 is not drawn yet, so the tapered figures equal the plain ones. Without it, as under ``signoff run``, the bench stops with 'no netlist' for adi_tff_x2 and counter_order is not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - order_ok
+     - 1
+     - 1
+   * - loss_fj_1 (vdd_loss_fj_1)
+     - 185.572 (30.568)
+     - 181.760 (51.060)
+   * - loss_fj_2 (vdd_loss_fj_2)
+     - 136.736 (6.705)
+     - 142.914 (17.045)
+   * - loss_fj_4 (vdd_loss_fj_4)
+     - 91.783 (3.778)
+     - 104.759 (4.181)
+   * - loss_fj_8 (vdd_loss_fj_8)
+     - 55.320 (3.742)
+     - 70.391 (3.792)
+   * - loss_fj_16 (vdd_loss_fj_16)
+     - 30.786 (3.805)
+     - 43.511 (4.518)
+   * - taper_loss_fj_N, taper_vdd_loss_fj_N, adi_tff_x1 first
+     - as the plain counter at every N
+     - as the plain counter at every N
+
+The runs took 659 s of one core at the typical corner and 735 s at the slow corner, on a host shared with other jobs. The plain counter loses 30.8 fJ per count at 16 ns edges, against the 12 fJ of the stretch row counter_energy_16ns.
+
+.. figure:: counter/loss.svg
+
+   Loss per count and its VDD share against edge time, made by ``tclsh benches/counter_plot.tcl`` from the printed figures of the two runs above. The tapered counter is drawn only where its figures differ from the plain one's.
+
+The loss falls by 1.36 to 1.80 times for each doubling of the edge time from 1 to 16 ns at the typical corner, and by 1.27 to 1.62 times at the slow corner, less than the factor of 2 of a loss in R C / T. At short edges the slow limit does not hold, and the VDD share below does not fall with T. Without it, the loss at the typical corner falls by 1.91 times from 8 to 16 ns.
+
+VDD share
+~~~~~~~~~
+
+VDD feeds only the wells and the half switches, and its energy is VDD times the net charge it gives up over the window. From 4 to 16 ns edges that charge is close to 3.1 fC per count at the typical corner, whatever the edge time, so the VDD share stays near 3.8 fJ while the loss through the switches falls. At 1 and 2 ns it is larger (30.6 and 6.7 fJ) and falls with T. A separate run at 8 ns edges at the typical corner, which wrote VDD's current, found the charge moving in the edges and not in the quiet units: per count, VDD gave 10.0 fJ in the rising edge of CK1, took back 5.8 fJ in the unit after it and 3.4 fJ in the rising edge of CK2, and gave 4.1 fJ in the falling edge of CK2. In the quiet units it drew 1.1 to 1.3 nA, about 0.09 fJ per count at 8 ns, so leakage is a small part at 25 C. At the slow corner the share rises from 3.8 fJ at 8 ns to 4.5 fJ at 16 ns, as a leakage that grows with the count time would make it. The leakage at 125 C was not measured on its own. Which devices carry the fixed charge was not separated, because a run with a 0 V source in each stage's VDD did not reach an operating point.
+
+Time step
+---------
+
+The largest time step is one edge (steps_per_edge = 1), the spacing of the clock corners, because reltol and chgtol and not the step set the time points. A run at 1 ns edges took about 3100 time points, some 22 an edge, at 1, 2 and 4 steps an edge alike. The table compares the losses at the typical corner at this step and at half of it (two steps an edge, the same deck otherwise).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge (ns)
+     - Loss at one edge (fJ)
+     - Loss at half an edge (fJ)
+     - Change
+   * - 1
+     - 185.572
+     - 185.553
+     - -0.01%
+   * - 2
+     - 136.736
+     - 136.684
+     - -0.04%
+   * - 4
+     - 91.783
+     - 91.745
+     - -0.04%
+   * - 8
+     - 55.320
+     - 55.293
+     - -0.05%
+   * - 16
+     - 30.786
+     - 30.820
+     - +0.11%
+
+The options are those of the flip-flop bench, reltol 1e-3, abstol 1e-12, vntol 1e-7 and chgtol 1e-18, with the KLU solver, which halved the time of a run and gave the same energy to four digits. On a version of the deck that asserted RST from the stuck state, reltol 1e-4 with twenty steps an edge gave losses 0.4% lower at 1 ns and 0.7% lower at 16 ns than reltol 1e-3. Options that would bring the ten runs inside the budget of 6 minutes a corner cost accuracy. reltol 2e-3 saved about a third of a run and moved the loss at 16 ns by 2%. chgtol 1e-16 saved half, raised the losses by 1.4% at 1 ns to 10% at 16 ns, and stopped two of three runs at 16 ns with convergence errors. The bench keeps the options above and is over its budget, which signoff/pending records.
+
+Checks
+------
+
+tests/counter.test covers the reading, the order check, the output of a run and the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - tests/cases/counter_right.txt, eighteen states stepping down
+     - passes
+   * - counter_skip.txt, 1011 left out
+     - fails at the skip, 15 distinct states
+   * - counter_repeat.txt, 1000 held for two counts
+     - fails at the repeat
+   * - counter_up.txt, counting up
+     - fails every step, passes the up order
+   * - counter_stop.txt, stuck at 0100
+     - fails every step after it, 13 distinct states
+   * - a bit unresolved, sixteen states only, a garbled state
+     - fail
+   * - Q at 90.1% and 89.9%, Q_N at 9.9% and 10.1% of the supply
+     - read 1, x, 1 and x
+   * - output without the VDD energy, with a garbled energy
+     - fail
+   * - no waveform file, a garbled waveform file
+     - fail
+   * - deck wiring, quadrature, complements, reset and window
+     - as in the tables above
+   * - ladder sum at 16 ns, and at 8 ns in its place
+     - within 30%, and not
+
+The ladder case runs the plain counter at 16 ns edges at the typical corner, about 80 s of one core.
+
+Drawing
+-------
+
+adi_tff_x1 is being redrawn for less capacitance on its outputs and clock lines. The table takes the figures of this bench at the typical corner on the RC netlists of each drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First drawing
+     - New drawing
+   * - loss_fj_1
+     -
+     -
+   * - loss_fj_16
+     -
+     -
+   * - vdd_loss_fj_16
+     -
+     -
+   * - taper_loss_fj_16
+     -
+     -
+   * - ladder sum at 16 ns
+     -
+     -

@@ -24,6 +24,7 @@ Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (l
 | doc/characterisation.rst | how the Liberty views and specify blocks are made |
 | doc/energy.rst | the switch energy model and its proof on adi_esw_x1 |
 | doc/chain.rst | the six-phase chain bench and its results |
+| doc/counter.rst | the four-bit ripple counter, its deck writer, the counter_energy bench and the loss per count |
 | doc/loop.rst | the sizing loop, its point lists, runs on one or several hosts, and the results of the sweep |
 | doc/block.rst | the routed block, its flow and its figures |
 | doc/design_review.rst | the findings of the review of the plan and what covers each |
