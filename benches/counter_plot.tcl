@@ -52,7 +52,6 @@ set data [file join $folder loss.dat]
 set handle [open $data w]
 set plots {}
 set index 0
-set dashes {1 2}
 set colours {#1f4e96 #b03a2e #5a8f29 #7d3c98}
 set c 0
 # the tapered counter is drawn only where its figures differ from the
