@@ -27,6 +27,10 @@ set sheets {
         function "Reversible dual-rail toggle flip-flop. With quadrature clocks and CK2 lagging CK1, Q moves on each rising edge of CK1 and QB on each falling edge, so both divide by two and Q leads QB by a quarter output period. With CK2 leading CK1 the sequence runs backwards. RST clears Q and QB to 0 and is released while CK1 is 0. The state sequence and reset are given in the cell list (doc/cells.rst)."
         benches {tff_toggle}
     }
+    adi_tff_x2 {
+        function "Reversible dual-rail toggle flip-flop for the first stage of a counter. It is adi_tff_x1 with the output switches S1 to S4 at twice the nFET width, four fingers a device, which halves the resistance that carries the charge of the later stages. Its sequence, reset and clocking are those of adi_tff_x1."
+        benches {counter_energy}
+    }
     adi_sr6_x1 {
         function "One stage of the six-phase chain. S rises with PHA through the rising switch, closed by P1 and P3_N, and falls with PHB through the falling switch, closed by N1 and N3_N; S_N takes the mirrored phases and controls. A floating latch released by L2 or R2 holds the stage at 0 between pulses, and RST clears it to 0 at power-up. Launches at the head of a chain are at least 12 steps apart."
         benches {sr6_chain}

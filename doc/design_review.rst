@@ -182,3 +182,23 @@ The two rows are the loop's cases of the review of the flip-flop, block and loop
      - high
      - Each point writes its rows into its own folder and renames them into place whole. Gathering fails and names every point of the list that left no rows, rows of another point, or rows other than one a corner or one failed row.
      - ``tests/loop.test`` (loop-lost-worker, loop-lost-no-file, loop-garbled-rows, loop-corner-missing). Gathering two points of which one left no rows fails and names that point, and no points.csv is written.
+
+Counter and budgets
+-------------------
+
+The rows carry the numbers of the review of the counter, loop, cell and block work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Two rows were added to the locked limits before their bench. A project copy that differs from the lock fails the lock check, and counter_order fails with no counter_energy bench, whichever work lands first. A pending row over a stretch row fails too, since nothing under it fails.
+     - high
+     - The lock was copied into the project first, and adi:spec:counter_order stood in signoff/pending with that reason until benches/counter_energy.tcl and adi_tff_x2 existed. The stretch row's miss is the project's own row plan:figure:counter_energy_16ns.
+     - The lock and spec checks of ``signoff run signoff/adi.toml`` in ``.ci/run``: lock passes on the copied file, and the spec check judges counter_order at both corners from the counter_energy bench.

@@ -108,12 +108,19 @@ proc adi::counter::deck {title setup cells unit step {extra {}}} {
     # stages
     set inputs {ck1 ck1_n ck2 ck2_n}
     set probes {}
+    set cleared {}
     for {set k 1} {$k <= $stages} {incr k} {
         set outputs [list q$k q${k}_n qb$k qb${k}_n]
         lappend lines "xstage$k [join $inputs] rst rst_n [join $outputs] vdd vss [lindex $cells $k-1]"
         lappend probes "v(q$k) v(q${k}_n)"
+        lappend cleared "v(q$k)=0" "v(q${k}_n)=$vdd" "v(qb$k)=0" "v(qb${k}_n)=$vdd"
         set inputs $outputs
     }
+
+    # The operating point starts from the levels the reset clears to,
+    # because without a guess gmin stepping of the flat drawing meets a
+    # singular matrix on its way, which the run would report as a failure.
+    lappend lines ".nodeset [join $cleared]"
 
     # energy of every source and of VDD alone over the whole counter cycle
     set power {}
