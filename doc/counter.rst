@@ -93,12 +93,12 @@ Every rising edge of CK1 ripples through the stages in the same ramp. The closed
 
 where C_j is the capacitance of the j-th net of the chain and the outer sum runs over the closed switches. For n equal stages this is n(n+1)(2n+1)/6 times R C^2 V^2 / T, 7.5 times four single switches for n = 4. A net between two stages is the output net of one stage and the clock net of the next. On an edge of CK2 a stage moves two select nodes, each through its own switch, and the chain ends there.
 
-tests/counter.test works this sum out over the sixteen counts with a model of the switch table, on both rails of every edge. C of each net of adi_tff_x1 is its wiring in the RC netlist of ``signoff extract``, a coupling capacitor counted on both of its nets, and the device capacitance of the part pins on it, which is the part's Liberty pin capacitance less the part's own wiring on that pin (the open-switch end of the range for a data pin). R is the swing average of R(v) of a closed adi_esw_x1 at the typical corner, 4.997 kOhm. The output nets carry 21.9 to 22.8 fF and the clock nets 18.5 to 22.4 fF, so a net between two stages carries 40 to 45 fF. The sum of C^2 per count is 6.80e-26 F^2, which gives 30.6 fJ at 16 ns edges against the bench's 30.8 fJ. The test accepts 30%, and the same sum at 8 ns edges (61.2 fJ) fails it. At 8 ns the bench reads 55.3 fJ, 10% under the sum, and at 1 ns 185.6 fJ against 489 fJ, because at short edges the outputs lag the clocks and the slow limit no longer holds.
+tests/counter.test works this sum out over the sixteen counts with a model of the switch table, on both rails of every edge. C of each net of adi_tff_x1 is its wiring in the RC netlist of ``signoff extract``, a coupling capacitor counted on both of its nets, and the device capacitance of the part pins on it, which is the part's Liberty pin capacitance less the part's own wiring on that pin (the open-switch end of the range for a data pin). R is the swing average of R(v) of a closed adi_esw_x1 at the typical corner, 4.997 kOhm. On the flat drawing the sum of C^2 per count is 4.664e-26 F^2, which gives 20.97 fJ at 16 ns edges against the bench's 22.03 fJ in the same test run. The test accepts 30%, and the same sum at 8 ns edges (41.95 fJ) fails it. At 8 ns the bench reads 39.9 fJ, 5% under the sum, and at 1 ns 142.3 fJ against 335.5 fJ, because at short edges the outputs lag the clocks and the slow limit no longer holds. On the first drawing, with 40 to 45 fF on a net between two stages, the sum was 6.80e-26 F^2 and 30.6 fJ against the bench's 30.8 fJ.
 
 Results
 -------
 
-The figures below were printed by ``tclsh benches/counter_energy.tcl CORNER adi_tff_x1`` at commit 0222f9d on the RC netlists of the first adi_tff_x1 drawing. The second argument puts adi_tff_x1 in place of adi_tff_x2 as the first cell of the tapered counter, since adi_tff_x2 is not drawn yet, so the tapered figures equal the plain ones. Without it, as under ``signoff run``, the bench stops with 'no netlist' for adi_tff_x2 and counter_order is not met.
+The figures below were printed by ``tclsh benches/counter_energy.tcl CORNER`` at commit b08adca on the RC netlists of the flat adi_tff_x1 and adi_tff_x2, the tapered counter with adi_tff_x2 first.
 
 .. list-table::
    :header-rows: 1
@@ -110,36 +110,50 @@ The figures below were printed by ``tclsh benches/counter_energy.tcl CORNER adi_
      - 1
      - 1
    * - loss_fj_1 (vdd_loss_fj_1)
-     - 185.572 (30.568)
-     - 181.760 (51.060)
+     - 142.333 (18.548)
+     - 141.674 (35.413)
    * - loss_fj_2 (vdd_loss_fj_2)
-     - 136.736 (6.705)
-     - 142.914 (17.045)
+     - 102.799 (2.835)
+     - 109.374 (9.429)
    * - loss_fj_4 (vdd_loss_fj_4)
-     - 91.783 (3.778)
-     - 104.759 (4.181)
+     - 67.543 (1.250)
+     - 78.773 (1.924)
    * - loss_fj_8 (vdd_loss_fj_8)
-     - 55.320 (3.742)
-     - 70.391 (3.792)
+     - 39.891 (0.938)
+     - 51.954 (1.721)
    * - loss_fj_16 (vdd_loss_fj_16)
-     - 30.786 (3.805)
-     - 43.511 (4.518)
-   * - taper_loss_fj_N, taper_vdd_loss_fj_N, adi_tff_x1 first
-     - as the plain counter at every N
-     - as the plain counter at every N
+     - 22.027 (0.819)
+     - 31.933 (2.229)
+   * - taper_loss_fj_1 (taper_vdd_loss_fj_1)
+     - 124.052 (8.684)
+     - 130.000 (20.513)
+   * - taper_loss_fj_2 (taper_vdd_loss_fj_2)
+     - 84.455 (1.861)
+     - 94.738 (4.198)
+   * - taper_loss_fj_4 (taper_vdd_loss_fj_4)
+     - 52.599 (1.188)
+     - 64.590 (1.713)
+   * - taper_loss_fj_8 (taper_vdd_loss_fj_8)
+     - 29.941 (0.882)
+     - 40.668 (1.718)
+   * - taper_loss_fj_16 (taper_vdd_loss_fj_16)
+     - 16.380 (0.775)
+     - 24.593 (2.281)
 
-The runs took 659 s of one core at the typical corner and 735 s at the slow corner, on a host shared with other jobs. The plain counter loses 30.8 fJ per count at 16 ns edges, against the 12 fJ of the stretch row counter_energy_16ns.
+The ten runs took 646 s of one core at the typical corner and 671 s at the slow corner, on a host shared with other jobs. The plain counter loses 22.0 fJ per count at 16 ns edges and the tapered one 16.4 fJ, against the 12 fJ of the stretch row counter_energy_16ns, which signoff/pending records. The wider output switches of the first stage take a quarter off the loss at 16 ns and an eighth at 1 ns.
 
 .. figure:: counter/loss.svg
 
-   Loss per count and its VDD share against edge time, made by ``tclsh benches/counter_plot.tcl`` from the printed figures of the two runs above. The tapered counter is drawn only where its figures differ from the plain one's.
+   Loss per count and its VDD share against edge time, made by ``tclsh benches/counter_plot.tcl`` from the printed figures of the two runs above.
 
-The loss falls by 1.36 to 1.80 times for each doubling of the edge time from 1 to 16 ns at the typical corner, and by 1.27 to 1.62 times at the slow corner, less than the factor of 2 of a loss in R C / T. At short edges the slow limit does not hold, and the VDD share below does not fall with T. Without it, the loss at the typical corner falls by 1.91 times from 8 to 16 ns.
+The loss of the plain counter falls by 1.38 to 1.81 times for each doubling of the edge time from 1 to 16 ns at the typical corner, and by 1.30 to 1.63 times at the slow corner, less than the factor of 2 of a loss in R C / T. At short edges the outputs lag the clocks and the slow limit does not hold, and the VDD share below does not fall with T.
 
 VDD share
 ~~~~~~~~~
 
-VDD feeds only the wells and the half switches, and its energy is VDD times the net charge it gives up over the window. From 4 to 16 ns edges that charge is close to 3.1 fC per count at the typical corner, whatever the edge time, so the VDD share stays near 3.8 fJ while the loss through the switches falls. At 1 and 2 ns it is larger (30.6 and 6.7 fJ) and falls with T. A separate run at 8 ns edges at the typical corner, which wrote VDD's current, found the charge moving in the edges and not in the quiet units: per count, VDD gave 10.0 fJ in the rising edge of CK1, took back 5.8 fJ in the unit after it and 3.4 fJ in the rising edge of CK2, and gave 4.1 fJ in the falling edge of CK2. In the quiet units it drew 1.1 to 1.3 nA, about 0.09 fJ per count at 8 ns, so leakage is a small part at 25 C. At the slow corner the share rises from 3.8 fJ at 8 ns to 4.5 fJ at 16 ns, as a leakage that grows with the count time would make it. The leakage at 125 C was not measured on its own. Which devices carry the fixed charge was not separated, because a run with a 0 V source in each stage's VDD did not reach an operating point.
+VDD feeds only the wells and the half switches, and its energy is VDD times the net charge it gives up over the window. That charge does not scale with the edge time. At the typical corner the VDD share is 0.94 fJ per count at 8 ns and 0.82 fJ at 16 ns, a fixed charge of about 0.7 fC per count, while the loss through the switches halves. At 1 and 2 ns it is larger (18.5 and 2.8 fJ), where the holders still fight outputs that lag the clocks. At the slow corner the share rises from 1.72 fJ at 8 ns to 2.23 fJ at 16 ns, as leakage at 125 C, which grows with the count time, would make it.
+
+On the first drawing the share was 3.7 to 3.8 fJ from 4 to 16 ns. A run of that drawing at 8 ns edges at the typical corner, which wrote VDD's current, found the charge moving in the edges and not in the quiet units: per count, VDD gave 10.0 fJ in the rising edge of CK1, took back 5.8 fJ in the unit after it and 3.4 fJ in the rising edge of CK2, and gave 4.1 fJ in the falling edge of CK2. In the quiet units it drew 1.1 to 1.3 nA, about 0.09 fJ per count at 8 ns. The charge therefore moves with the edges, and leakage is a small part of it at 25 C. Which devices carry it was not separated, because a run with a 0 V source in each stage's VDD did not reach an operating point. On the flat drawing the share at 8 ns is a quarter of the first drawing's.
 
 Time step
 ---------
@@ -214,26 +228,26 @@ The ladder case runs the plain counter at 16 ns edges at the typical corner, abo
 Drawing
 -------
 
-adi_tff_x1 is being redrawn for less capacitance on its outputs and clock lines. The table takes the figures of this bench at the typical corner on the RC netlists of each drawing.
+The table compares the two drawings of adi_tff_x1 at the typical corner on their RC netlists. The first drawing abutted eighteen parts in a row of 72.96 um, each in rings of its own, with the nets on Metal3 lines along the row. The flat drawing is 41.28 um wide, with one ring pair a half and its nets on Metal3 and Metal5 lines with a free track between them (Cell list, Toggle flip-flop). The first drawing's figures were printed by the bench at commit 0222f9d with adi_tff_x1 standing in for adi_tff_x2 in the tapered counter, so its tapered column is the plain one.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - First drawing
-     - New drawing
-   * - loss_fj_1
-     -
-     -
-   * - loss_fj_16
-     -
-     -
-   * - vdd_loss_fj_16
-     -
-     -
-   * - taper_loss_fj_16
-     -
-     -
-   * - ladder sum at 16 ns
-     -
-     -
+     - Flat drawing
+   * - loss_fj_1 (fJ)
+     - 185.572
+     - 142.333
+   * - loss_fj_16 (fJ)
+     - 30.786
+     - 22.027
+   * - vdd_loss_fj_16 (fJ)
+     - 3.805
+     - 0.819
+   * - taper_loss_fj_16 (fJ)
+     - 30.786 (no adi_tff_x2)
+     - 16.380
+   * - ladder sum at 16 ns (fJ)
+     - 30.6
+     - 20.97
