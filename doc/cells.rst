@@ -353,14 +353,14 @@ Q and QB run in the lower half and Q_N and QB_N in the upper half, so the two ra
      - 1.25 and 13.48
    * - Liberty pin capacitance of CK1, CK1_N, CK2 and CK2_N, typ_1p20V_25C (fF)
      - 45.5, 45.4, 47.7, 46.1
-     - 38.0, 40.6, 35.3, 35.0
-     - not characterised
+     - 39.3, 41.9, 35.8, 35.6
+     - 54.5, 58.2, 41.7, 41.2
    * - loss per output period at 1 ns edges, typ_1p20V_25C (fJ)
      - 45.0
      - 30.6
      - 33.3
 
-The wiring was measured by ``tclsh tcl/wiring.tcl build/extracted/CELL.spice NET ...`` on the netlists of ``signoff extract``, the first drawing's at commit "Locked limits with the counter rows" and the others at commit "Flip-flop columns within 0.05 um of a track widened". Capacitors to VDD and VSS count as to supplies and all others as coupling. The pin capacitance of the first drawing is that of the committed Liberty view, and that of adi_tff_x1 was written by ``tclsh char/char.tcl run typ_1p20V_25C adi_tff_x1`` and ``tclsh char/char.tcl liberty typ_1p20V_25C adi_tff_x1`` on the netlist of commit "adi_tff_x2 from the same drawing", before the columns were widened. The loss is that of ``tclsh benches/tff_toggle.tcl typ_1p20V_25C`` on the same netlists, for adi_tff_x2 from a copy of that bench with the cell renamed. The flat drawing takes a sixth off the wiring of Q and a sixth to a third off that of the clocks, but the Q line still runs about 22 um across the Q side and its coupling to the select lines and CK2_N remains the larger part.
+The wiring was measured by ``tclsh tcl/wiring.tcl build/extracted/CELL.spice NET ...`` on the netlists of ``signoff extract``, the first drawing's at commit "Locked limits with the counter rows" and the others at commit "Flip-flop columns within 0.05 um of a track widened". Capacitors to VDD and VSS count as to supplies and all others as coupling. The pin capacitance of the first drawing is that of its committed Liberty view, and that of the flat cells is that of the Liberty views committed with them (``make cells char`` at commit "Flip-flop views from the flat drawing"). The loss is that of ``tclsh benches/tff_toggle.tcl typ_1p20V_25C`` on the same netlists, for adi_tff_x2 from a copy of that bench with the cell renamed. The flat drawing takes a sixth off the wiring of Q and a sixth to a third off that of the clocks, but the Q line still runs about 22 um across the Q side and its coupling to the select lines and CK2_N remains the larger part. The drawing was aimed at 7 fF of wiring on Q, 25 fF on each clock pin, 25 fJ at 1 ns and 450 um2. Only the area is reached, and signoff/pending holds a row for each of the others with what was tried.
 
 Bench
 ~~~~~
@@ -401,4 +401,4 @@ benches/tff_toggle.tcl runs on the netlist of ``signoff extract`` at each corner
      - 0.561
      - 0.625
 
-The figures were printed by ``tclsh benches/tff_toggle.tcl CORNER`` on the flat drawing of adi_tff_x1 (commit "Flip-flop columns within 0.05 um of a track widened"), about a minute of one core at each corner. On the first drawing, eighteen abutted parts, the same bench gave 78.3, 45.0, 24.0 and 12.5 fJ at typ_1p20V_25C, and a fortieth of an edge at reltol 1e-4 moved every loss by 1.4% or less. The loss at 1 ns is now 3.8 times the 8.0 fJ of the schematic simulation in the plan. The outputs still carry about six times the 2 fF of wiring that simulation assumed, and the loss of a switch grows with the square of the capacitance it moves. The comparison of tests/second.test (R_avg V^2 / T times the sum of C^2, 12.1 fJ against the bench's 12.5 fJ at 4 ns) was made on the first drawing and has not been run again on the flat one. A copy of the bench with the cell renamed gives count_ok = 1 and reverse_ok = 1 for adi_tff_x2 at typ_1p20V_25C.
+The figures were printed by ``tclsh benches/tff_toggle.tcl CORNER`` on the flat drawing of adi_tff_x1 (commit "Flip-flop columns within 0.05 um of a track widened"), about a minute of one core at each corner. On the first drawing, eighteen abutted parts, the same bench gave 78.3, 45.0, 24.0 and 12.5 fJ at typ_1p20V_25C, and a fortieth of an edge at reltol 1e-4 moved every loss by 1.4% or less. The loss at 1 ns is now 3.8 times the 8.0 fJ of the schematic simulation in the plan. The outputs still carry about six times the 2 fF of wiring that simulation assumed, and the loss of a switch grows with the square of the capacitance it moves. The comparison of tests/second.test, R_avg V^2 / T times the sum of C^2 over the switched nets, gives 8.11 fJ against the bench's 8.27 fJ at 4 ns on the flat drawing, and gave 12.1 fJ against 12.5 fJ on the first one. A copy of the bench with the cell renamed gives count_ok = 1 and reverse_ok = 1 for adi_tff_x2 at typ_1p20V_25C.
