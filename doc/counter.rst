@@ -158,35 +158,53 @@ On the first drawing the share was 3.7 to 3.8 fJ from 4 to 16 ns. A run of that 
 Time step
 ---------
 
-The largest time step is one edge (steps_per_edge = 1), the spacing of the clock corners, because reltol and chgtol and not the step set the time points. A run at 1 ns edges took about 3100 time points, some 22 an edge, at 1, 2 and 4 steps an edge alike. The table compares the losses at the typical corner at this step and at half of it (two steps an edge, the same deck otherwise).
+The largest time step is one edge (steps_per_edge = 1), the spacing of the clock corners, because reltol and chgtol and not the step set the time points. A run at 1 ns edges took about 3100 time points, some 22 an edge, at 1, 2 and 4 steps an edge alike. The table compares the losses at the typical corner at this step and at half of it (two steps an edge, the same deck otherwise), on the flat drawing at commit b08adca. On the first drawing the same comparison moved no loss of the plain counter by more than 0.11%.
 
 .. list-table::
    :header-rows: 1
 
    * - Edge (ns)
-     - Loss at one edge (fJ)
-     - Loss at half an edge (fJ)
+     - Plain, one edge (fJ)
+     - Plain, half an edge (fJ)
+     - Change
+     - Tapered, one edge (fJ)
+     - Tapered, half an edge (fJ)
      - Change
    * - 1
-     - 185.572
-     - 185.553
-     - -0.01%
+     - 142.333
+     - 142.339
+     - +0.00%
+     - 124.052
+     - 124.078
+     - +0.02%
    * - 2
-     - 136.736
-     - 136.684
+     - 102.799
+     - 102.754
      - -0.04%
+     - 84.455
+     - 84.491
+     - +0.04%
    * - 4
-     - 91.783
-     - 91.745
-     - -0.04%
+     - 67.543
+     - 67.499
+     - -0.07%
+     - 52.599
+     - 52.608
+     - +0.02%
    * - 8
-     - 55.320
-     - 55.293
-     - -0.05%
+     - 39.891
+     - 39.850
+     - -0.10%
+     - 29.941
+     - 29.913
+     - -0.09%
    * - 16
-     - 30.786
-     - 30.820
-     - +0.11%
+     - 22.027
+     - 22.082
+     - +0.25%
+     - 16.380
+     - 16.438
+     - +0.35%
 
 The options are those of the flip-flop bench, reltol 1e-3, abstol 1e-12, vntol 1e-7 and chgtol 1e-18, with the KLU solver, which halved the time of a run and gave the same energy to four digits. On a version of the deck that asserted RST from the stuck state, reltol 1e-4 with twenty steps an edge gave losses 0.4% lower at 1 ns and 0.7% lower at 16 ns than reltol 1e-3. Options that would bring the ten runs inside the budget of 6 minutes a corner cost accuracy. reltol 2e-3 saved about a third of a run and moved the loss at 16 ns by 2%. chgtol 1e-16 saved half, raised the losses by 1.4% at 1 ns to 10% at 16 ns, and stopped two of three runs at 16 ns with convergence errors. The bench keeps the options above and is over its budget, which signoff/pending records.
 

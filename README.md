@@ -61,7 +61,7 @@ The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of 
 
 | Folder | Holds |
 |---|---|
-| tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe, LEF reader and the router's view of a cell, corners, ngspice sessions, energy references, Liberty reader and writer, loop points and the Pareto pick |
+| tcl/ | the `adi` package: sizing records, template and placement procedures, the flip-flop drawing, layout and wiring probes, LEF reader and the router's view of a cell, the counter's deck writer and reader, corners, ngspice sessions, energy references, Liberty reader and writer, loop points and the Pareto pick |
 | loop/ | the sizing loop, its point lists, its layout procedure and the generator of its figures |
 | char/ | the characteriser and the specify generator |
 | benches/ | the sign-off benches |
