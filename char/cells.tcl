@@ -1,11 +1,13 @@
 # characterisation view of each cell: ports in schematic order, the
 # dual-rail input pairs, the outputs with their function and data, and the
-# enable pair; a holder has no arcs, a state in which it floats and the
-# state its outputs start from; a toggle cell names its clock, select and
-# reset pairs and the state variable of each output; leakage lists the
-# states whose static power is written, where not every state is; axes
-# gives a cell's own table axes, slews and loads, where the library's
-# would take too long to simulate
+# enable pairs, which close the switch together; a holder has no arcs, a
+# state in which it floats and the state its outputs start from; a toggle
+# cell names its clock, select and reset pairs and the state variable of
+# each output; a cell of switch paths names its controls and gives each
+# output the paths that close it, each a list of controls in series;
+# leakage lists the states whose static power is written, where not every
+# state is; axes gives a cell's own table axes, slews and loads, where the
+# library's would take too long to simulate
 set cells {
     adi_esw_x1 {
         ports {A A_N C C_N Y Y_N VDD VSS}
@@ -57,6 +59,38 @@ set cells {
             Q_N {function !IQ}
             QB {function IQB}
             QB_N {function !IQB}
+        }
+    }
+    adi_tgsel_x2 {
+        ports {PH PH_N CN CN_N CP CP_N Y Y_N VDD VSS}
+        pairs {PH PH_N CN CN_N CP CP_N}
+        enable {CN CN_N CP CP_N}
+        leakage {{} {PH 1} {CN 1 CP 1} {PH 1 CN 1 CP 1}}
+        outputs {
+            Y {function PH data PH}
+            Y_N {function PH_N data PH_N}
+        }
+    }
+    adi_and2s_x1 {
+        ports {A A_N C1 C1_N C2 C2_N M M_N Y Y_N VDD VSS}
+        pairs {A A_N C1 C1_N C2 C2_N}
+        controls {C1 C2}
+        axes {{0.05 1.5 10} {0.001 0.01 0.1}}
+        outputs {
+            M {function A data A paths {{C1}}}
+            M_N {function A_N data A_N paths {{C1}}}
+            Y {function A data A paths {{C1 C2}}}
+            Y_N {function A_N data A_N paths {{C1 C2}}}
+        }
+    }
+    adi_or2p_x1 {
+        ports {A A_N C1 C1_N C2 C2_N Y Y_N VDD VSS}
+        pairs {A A_N C1 C1_N C2 C2_N}
+        controls {C1 C2}
+        axes {{0.05 1.5 10} {0.001 0.01 0.1}}
+        outputs {
+            Y {function A data A paths {{C1} {C2}}}
+            Y_N {function A_N data A_N paths {{C1} {C2}}}
         }
     }
     adi_hsw1_x1 {

@@ -52,6 +52,30 @@ proc other {spec pin} {
     return [lindex $pairs [expr {$index ^ 1}]]
 }
 
+# closing: the true pins of a switch's enable group, which close it together
+proc closing {spec} {
+    return [lmap {pin complement} [dict get $spec enable] {set pin}]
+}
+
+# group_edge: every pair of the enable group moving one way at once
+proc group_edge {spec rising vdd t0 ramp} {
+    set settings {}
+    foreach pin [closing $spec] {
+        set settings [dict merge $settings [edge $spec $pin $rising $vdd $t0 $ramp]]
+    }
+    return $settings
+}
+
+# group_senses: each pin of the enable group with the way it moves on an
+# edge that closes the switch (rising 1) or opens it
+proc group_senses {spec rising} {
+    set result {}
+    foreach {pin complement} [dict get $spec enable] {
+        lappend result $pin $rising $complement [expr {!$rising}]
+    }
+    return $result
+}
+
 # one transient: settings as a dict of parameter values, measures as
 # ngspice meas lines whose results are echoed under their key
 proc settle {settings} {
@@ -150,6 +174,8 @@ proc plan {cell spec corner} {
     set lines {}
     if {[dict exists $spec toggle]} {
         set lines [toggle_plan $spec $vdd]
+    } elseif {[dict exists $spec controls]} {
+        set lines [path_plan $spec $vdd]
     } elseif {![dict exists $spec holder]} {
         set lines [timing_plan $spec $vdd]
     }
@@ -257,7 +283,8 @@ proc timing_plan {spec vdd} {
     set half [num [expr {$vdd / 2.0}]]
     set low [num [expr {0.2 * $vdd}]]
     set high [num [expr {0.8 * $vdd}]]
-    lassign [dict get $spec enable] control control_n
+    set control [lindex [dict get $spec enable] 0]
+    set closed_state [lmap pin [closing $spec] {list $pin 1}]
     set outputs [dict keys [dict get $spec outputs]]
     set data {}
     foreach output $outputs {
@@ -286,7 +313,7 @@ proc timing_plan {spec vdd} {
             # pass arcs, switch closed
             if {$data_pin ne ""} {
                 foreach rising {1 0} {
-                    set settings [dict merge $base [hold $spec [list $control 1] $vdd] \
+                    set settings [dict merge $base [hold $spec [concat {*}$closed_state] $vdd] \
                         [edge $spec $data_pin $rising $vdd $t0 $ramp]]
                     set measures {}
                     foreach output $outputs {
@@ -310,7 +337,7 @@ proc timing_plan {spec vdd} {
             foreach state $states {
                 foreach measured $outputs {
                     set settings [dict merge $base [hold $spec $state $vdd] \
-                        [edge $spec $control 1 $vdd $t0 $ramp]]
+                        [group_edge $spec 1 $vdd $t0 $ramp]]
                     set measures {}
                     foreach output $outputs {
                         set o [string tolower $output]
@@ -325,7 +352,7 @@ proc timing_plan {spec vdd} {
                     set dir [expr {$up ? "rise" : "fall"}]
                     set from [expr {$up ? $low : $high}]
                     set to [expr {$up ? $high : $low}]
-                    foreach {pin pin_up} [list $control 1 $control_n 0] {
+                    foreach {pin pin_up} [group_senses $spec 1] {
                         lappend measures "$point.enable.$pin.$measured.$dir" \
                             "trig v([string tolower $pin]) val=$half [crossing $pin $pin_up] targ v($o) val=$half td=[num $t0] [crossing $o $up]"
                     }
@@ -338,7 +365,7 @@ proc timing_plan {spec vdd} {
             # disable arcs, every output pulled toward its other rail
             foreach state $states {
                 set settings [dict merge $base [hold $spec $state $vdd] \
-                    [edge $spec $control 0 $vdd $t0 $ramp]]
+                    [group_edge $spec 0 $vdd $t0 $ramp]]
                 set measures {}
                 foreach output $outputs {
                     set o [string tolower $output]
@@ -355,7 +382,7 @@ proc timing_plan {spec vdd} {
                     lappend measures - "let mark_$o = $mark + [num $share]"
                     lappend measures - "let low_$o = $mark + 0.2 * ([num $target] - $mark)"
                     lappend measures - "let high_$o = $mark + 0.8 * ([num $target] - $mark)"
-                    foreach {pin pin_up} [list $control 0 $control_n 1] {
+                    foreach {pin pin_up} [group_senses $spec 0] {
                         lappend measures "$point.disable.$pin.$output.$dir" \
                             "trig v([string tolower $pin]) val=$half [crossing $pin $pin_up] targ v($o) val=\$&mark_$o td=[num $t0] [crossing $o $up]"
                     }
@@ -367,6 +394,168 @@ proc timing_plan {spec vdd} {
         }
     }
 
+    return $lines
+}
+
+# path_state: the controls of one closed path at 1 and every other
+# control of the cell at 0
+proc path_state {spec path} {
+    set state {}
+    foreach control [dict get $spec controls] {
+        dict set state $control [expr {$control in $path}]
+    }
+    return $state
+}
+
+proc path_closed {spec output state} {
+    foreach path [dict get $spec outputs $output paths] {
+        if {[llength [lmap control $path {expr {[dict get $state $control] ? [continue] : $control}}]] == 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# path_groups: each distinct closed path with its state and the outputs
+# that close through it, each with the index of the path among its own
+proc path_groups {spec} {
+    set groups {}
+    dict for {output description} [dict get $spec outputs] {
+        set index 0
+        foreach path [dict get $description paths] {
+            dict lappend groups $path $output $index
+            incr index
+        }
+    }
+    return $groups
+}
+
+# the sweeps of a cell whose outputs close through series or parallel
+# paths of switches: the data edge through each closed path, and the
+# enable and disable edge of each control on a path, with the other
+# controls of the path closed and those off it open
+proc path_plan {spec vdd} {
+    global slews loads disable_pull disable_share
+    set half [num [expr {$vdd / 2.0}]]
+    set low [num [expr {0.2 * $vdd}]]
+    set high [num [expr {0.8 * $vdd}]]
+    set outputs [dict keys [dict get $spec outputs]]
+    set lines {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set slew [expr {[lindex $slews $i] * 1e-9}]
+        set ramp [expr {$slew / 0.6}]
+        set t0 0.2e-9
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set load [expr {[lindex $loads $j] * 1e-12}]
+            set step [expr {min($ramp / 50.0, 2e-11)}]
+            set point "s$i.l$j"
+            set base [quiet $spec $vdd]
+            foreach output $outputs {
+                dict set base [string tolower $output]_c $load
+            }
+            dict for {path members} [path_groups $spec] {
+                set stop [expr {$t0 + $ramp + 1e-9 + 1e5 * [llength $path] * $load}]
+                set state [path_state $spec $path]
+                set data [dict get $spec outputs [lindex $members 0] data]
+
+                # pass arcs, every output of the path measured at once
+                foreach rising {1 0} {
+                    set measures {}
+                    foreach {output index} $members {
+                        set pin [dict get $spec outputs $output data]
+                        set o [string tolower $output]
+                        set up [expr {[function_level $spec $output [list $data 1]] ? $rising : !$rising}]
+                        set dir [expr {$up ? "rise" : "fall"}]
+                        set from [expr {$up ? $low : $high}]
+                        set to [expr {$up ? $high : $low}]
+                        lappend measures "$point.delay.$pin.$output.p$index.$dir" \
+                            "trig v([string tolower $pin]) val=$half [crossing $pin $up] targ v($o) val=$half [crossing $o $up]" \
+                            "$point.slew.$pin.$output.p$index.$dir" \
+                            "trig v($o) val=$from [crossing $o $up] targ v($o) val=$to [crossing $o $up]"
+                    }
+                    set settings [dict merge $base [hold $spec $state $vdd] [edge $spec $data $rising $vdd $t0 $ramp]]
+                    lappend lines {*}[simulation $settings $stop $step $measures]
+                }
+
+                # enable arcs: the measured output and every output of its
+                # function that the edge closes start at the other rail,
+                # the other outputs that it closes at their closed level
+                foreach {output index} $members {
+                    set o [string tolower $output]
+                    foreach control $path {
+                        set start [dict replace $state $control 0]
+                        foreach level {1 0} {
+                            set side [dict merge $start [list $data $level]]
+                            set settings [dict merge $base [hold $spec $side $vdd] \
+                                [edge $spec $control 1 $vdd $t0 $ramp]]
+                            foreach other $outputs {
+                                if {[path_closed $spec $other $start] || ![path_closed $spec $other $state]} {
+                                    continue
+                                }
+                                set closed_level [function_level $spec $other $side]
+                                set same [expr {[dict get $spec outputs $other function] eq [dict get $spec outputs $output function]}]
+                                set p [string tolower $other]
+                                dict set settings ${p}_g 1
+                                dict set settings ${p}_u [expr {($same ? !$closed_level : $closed_level) ? $vdd : 0.0}]
+                                dict set settings ${p}_rel $t0
+                            }
+                            set up [function_level $spec $output $side]
+                            set dir [expr {$up ? "rise" : "fall"}]
+                            set from [expr {$up ? $low : $high}]
+                            set to [expr {$up ? $high : $low}]
+                            set measures {}
+                            foreach {pin pin_up} [list $control 1 [other $spec $control] 0] {
+                                lappend measures "$point.enable.$pin.$output.p$index.$dir" \
+                                    "trig v([string tolower $pin]) val=$half [crossing $pin $pin_up] targ v($o) val=$half td=[num $t0] [crossing $o $up]"
+                            }
+                            lappend measures "$point.enable_slew.$control.$output.p$index.$dir" \
+                                "trig v($o) val=$from td=[num $t0] [crossing $o $up] targ v($o) val=$to td=[num $t0] [crossing $o $up]"
+                            lappend lines {*}[simulation $settings $stop $step $measures]
+                        }
+                    }
+                }
+
+                # disable arcs: every output that the edge opens pulled
+                # toward its other rail, those of the path measured
+                foreach control $path {
+                    set end [dict replace $state $control 0]
+                    foreach level {1 0} {
+                        set side [dict merge $state [list $data $level]]
+                        set settings [dict merge $base [hold $spec $side $vdd] \
+                            [edge $spec $control 0 $vdd $t0 $ramp]]
+                        foreach other $outputs {
+                            if {![path_closed $spec $other $end]} {
+                                set p [string tolower $other]
+                                dict set settings ${p}_rd $disable_pull
+                                dict set settings ${p}_w [expr {[function_level $spec $other $side] ? 0.0 : $vdd}]
+                            }
+                        }
+                        set measures {}
+                        foreach {output index} $members {
+                            set o [string tolower $output]
+                            set up [expr {![function_level $spec $output $side]}]
+                            set dir [expr {$up ? "rise" : "fall"}]
+                            set target [expr {$up ? $vdd : 0.0}]
+                            set mark "$point.start.$control.$level.$output.p$index"
+                            set tag [string map {. _} $mark]
+                            set share [expr {($up ? 1 : -1) * $disable_share * $vdd}]
+                            lappend measures $mark "find v($o) at=[num $t0]" \
+                                - "let mark_$o = $tag + [num $share]" \
+                                - "let low_$o = $tag + 0.2 * ([num $target] - $tag)" \
+                                - "let high_$o = $tag + 0.8 * ([num $target] - $tag)"
+                            foreach {pin pin_up} [list $control 0 [other $spec $control] 1] {
+                                lappend measures "$point.disable.$pin.$output.p$index.$dir" \
+                                    "trig v([string tolower $pin]) val=$half [crossing $pin $pin_up] targ v($o) val=\$&mark_$o td=[num $t0] [crossing $o $up]"
+                            }
+                            lappend measures "$point.disable_slew.$control.$output.p$index.$dir" \
+                                "trig v($o) val=\$&low_$o td=[num $t0] [crossing $o $up] targ v($o) val=\$&high_$o td=[num $t0] [crossing $o $up]"
+                        }
+                        lappend lines {*}[simulation $settings $stop $step $measures]
+                    }
+                }
+            }
+        }
+    }
     return $lines
 }
 
@@ -410,6 +599,8 @@ proc static_plan {spec vdd} {
         set open [dict get $spec holder]
     } elseif {[dict exists $spec enable]} {
         set open [list [lindex [dict get $spec enable] 0] 0]
+    } elseif {[dict exists $spec controls]} {
+        set open {}
     }
     foreach output [expr {[info exists open] ? [dict keys [dict get $spec outputs]] : {}}] {
         set o [string tolower $output]
@@ -594,8 +785,12 @@ proc assemble {cell spec values area} {
         }
         return [dict create name $cell area $area pins $pins leakage [leakage $spec $values]]
     }
-    lassign [dict get $spec enable] control control_n
-    set closed "$control & !$control_n"
+    if {[dict exists $spec controls]} {
+        return [path_cell $cell $spec $values $area $pins]
+    }
+    set control [lindex [dict get $spec enable] 0]
+    set closed [join [lmap {pin complement} [dict get $spec enable] {string cat "$pin & !$complement"}] " & "]
+    set open [join [lmap {pin complement} [dict get $spec enable] {string cat "!$pin | $complement"}] " | "]
     dict for {output description} [dict get $spec outputs] {
         set timing {}
         if {[dict exists $description data]} {
@@ -608,8 +803,9 @@ proc assemble {cell spec values area} {
             lappend timing [dict create related $data type combinational sense positive_unate \
                 when $closed tables $tables]
         }
-        foreach {pin enable_sense disable_sense} [list $control positive_unate negative_unate \
-                $control_n negative_unate positive_unate] {
+        foreach {pin up} [group_senses $spec 1] {
+            set enable_sense [expr {$up ? "positive_unate" : "negative_unate"}]
+            set disable_sense [expr {$up ? "negative_unate" : "positive_unate"}]
             lappend timing [dict create related $pin type three_state_enable sense $enable_sense \
                 tables [control_tables $values enable $pin $control $output]]
             lappend timing [dict create related $pin type three_state_disable sense $disable_sense \
@@ -617,10 +813,60 @@ proc assemble {cell spec values area} {
         }
         set capacitance [expr {abs([value $values cap.$output.0 1e12]) / [dict get $::corner vdd]}]
         lappend pins [dict create name $output direction output capacitance $capacitance \
-            function [dict get $description function] three_state "!$control | $control_n" \
+            function [dict get $description function] three_state $open \
             max_capacitance [lindex $loads end] timing $timing]
     }
     return [dict create name $cell area $area pins $pins leakage [leakage $spec $values]]
+}
+
+# path_cell: the view of a cell whose outputs close through paths of
+# switches; each arc through a path is conditioned on the levels of the
+# controls that the path leaves out
+proc path_cell {cell spec values area pins} {
+    global loads
+    dict for {output description} [dict get $spec outputs] {
+        set timing {}
+        set data [dict get $description data]
+        set index 0
+        set opens {}
+        foreach path [dict get $description paths] {
+            set state [path_state $spec $path]
+            set key $output.p$index
+            set tables {}
+            foreach edge {rise fall} {
+                dict set tables cell_$edge [rows $values delay $data $key $edge]
+                dict set tables ${edge}_transition [rows $values slew $data $key $edge]
+            }
+            lappend timing [dict create related $data type combinational sense positive_unate \
+                when [condition $spec $state] tables $tables]
+            foreach control $path {
+                set side [dict remove $state $control]
+                foreach {pin enable_sense disable_sense} [list $control positive_unate negative_unate \
+                        [other $spec $control] negative_unate positive_unate] {
+                    foreach {kind sense} [list enable $enable_sense disable $disable_sense] {
+                        set arc [dict create related $pin type three_state_$kind sense $sense \
+                            tables [control_tables $values $kind $pin $control $key]]
+                        if {[dict size $side]} {
+                            dict set arc when [condition $spec $side]
+                        }
+                        lappend timing $arc
+                    }
+                }
+            }
+            lappend opens [join [lmap control $path {string cat "!$control | [other $spec $control]"}] " | "]
+            incr index
+        }
+        set open [expr {[llength $opens] > 1 ? [join [lmap term $opens {string cat "($term)"}] " & "] : [lindex $opens 0]}]
+        set capacitance [expr {abs([value $values cap.$output.0 1e12]) / [dict get $::corner vdd]}]
+        lappend pins [dict create name $output direction output capacitance $capacitance \
+            function [dict get $description function] three_state $open \
+            max_capacitance [lindex $loads end] timing $timing]
+    }
+    set view [dict create name $cell area $area pins $pins leakage [leakage $spec $values]]
+    if {[dict exists $spec axes]} {
+        dict set view axes [list $::slews $::loads]
+    }
+    return $view
 }
 
 # toggle_cell: a toggle cell's view, its state in a statetable of the

@@ -16,9 +16,10 @@ proc fail_specify {message} {
 # paths: (related => output) = (rise, fall) from the combinational,
 # enable and clock edge arcs, with one edge standing for both where the
 # output has one; a clock edge arc is an edge-sensitive path whose data is
-# the clock itself, as a toggle cell has no data input
+# the clock itself, as a toggle cell has no data input; a path that arcs
+# of several conditions share takes the slowest of them
 proc paths {cell} {
-    set lines {}
+    set found {}
     foreach pin [adi::liberty::children $cell pin] {
         foreach timing [adi::liberty::children $pin timing] {
             set type [dict get $timing attributes timing_type]
@@ -41,8 +42,18 @@ proc paths {cell} {
             set fall [expr {[dict exists $delays fall] ? [dict get $delays fall] : [dict get $delays rise]}]
             set related [dict get $timing attributes related_pin]
             set target [expr {$clocked eq "" ? [dict get $pin name] : "([dict get $pin name] : $related)"}]
-            lappend lines "\t\t($clocked$related => $target) = ($rise, $fall);"
+            set path "$clocked$related => $target"
+            if {[dict exists $found $path]} {
+                lassign [dict get $found $path] earlier_rise earlier_fall
+                set rise [format %.4f [expr {max($rise, $earlier_rise)}]]
+                set fall [format %.4f [expr {max($fall, $earlier_fall)}]]
+            }
+            dict set found $path [list $rise $fall]
         }
+    }
+    set lines {}
+    dict for {path delays} $found {
+        lappend lines "\t\t($path) = ([join $delays {, }]);"
     }
     return $lines
 }

@@ -141,4 +141,16 @@ test parse-specify-middle {the middle of a 6 by 5 table} {
     middle {{1 2 3 4 5} {6 7 8 9 10} {11 12 13 14 15} {16 17 18 19 20} {21 22 23 24 25} {26 27 28 29 30}}
 } 18
 
+# a path that arcs of two conditions share takes the slower edge of each
+set pair [adi::liberty::child [adi::liberty::read [file join $root tests cases specify_paths.lib]] cell pair]
+test parse-specify-slowest {the first arc slower to rise and the second to fall} {
+    lindex [paths $pair] 0
+} "\t\t(A => Y) = (0.5000, 0.4000);"
+test parse-specify-slowest-swapped {the second arc slower to rise and the first to fall} {
+    lindex [paths $pair] 1
+} "\t\t(A => Z) = (0.5000, 0.4000);"
+test parse-specify-one-path {two arcs of one path give one line} {
+    llength [paths $pair]
+} 2
+
 cleanupTests

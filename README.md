@@ -14,6 +14,9 @@ Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit'
 | adi_flatch_x1 | 8 | floating latch on Y and Y_N, held while D1 = 0 and D2 = 0 | 5.28 by 7.56 |
 | adi_sr6_x1 | 18 | one stage of the six-phase chain, with its latch and reset | 17.76 by 7.56 |
 | adi_tff_x1 | 52 | reversible toggle flip-flop, a quadrature divide-by-two, with its reset | 72.96 by 7.56 |
+| adi_tgsel_x2 | 4 | single-edge selector, Y = PH and Y_N = PH_N while CN = 1 and CP = 1, else both float | 4.32 by 7.56 |
+| adi_and2s_x1 | 8 | series pair, M = A while C1 = 1 and Y = M while C2 = 1 | 8.64 by 7.56 |
+| adi_or2p_x1 | 8 | parallel pair, Y = A while C1 = 1 or C2 = 1 | 8.64 by 7.56 |
 
 Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The reference manual is in doc/.
 
