@@ -9,6 +9,7 @@ package ifneeded adi 0.1 [list apply {{dir} {
     source [file join $dir judge.tcl]
     source [file join $dir chain.tcl]
     source [file join $dir toggle.tcl]
+    source [file join $dir selector.tcl]
     source [file join $dir bench.tcl]
     source [file join $dir loop.tcl]
     source [file join $dir pareto.tcl]
