@@ -1,6 +1,6 @@
 set top adi_block
 set netlist block/adi_block.v
-set cells {adi_esw_x1 adi_hsw0_x1 adi_hsw1_x1 adi_flatch_x1 adi_sr6_x1 adi_tff_x1}
+set cells {adi_esw_x1 adi_hsw0_x1 adi_hsw1_x1 adi_flatch_x1 adi_sr6_x1 adi_tff_x1 adi_tgsel_x2 adi_and2s_x1 adi_or2p_x1}
 set out build/block
 set seed 42
 
@@ -13,5 +13,8 @@ set placed {
     spare_hsw0 {24.96 98.28 MX}
     spare_hsw1 {45.12 98.28 MX}
     spare_flatch {65.28 98.28 MX}
+    spare_tgsel {79.68 98.28 MX}
+    spare_and2s {92.16 98.28 MX}
+    spare_or2p {109.44 98.28 MX}
 }
 set reserved {98.28}

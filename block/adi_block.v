@@ -4,7 +4,11 @@ module adi_block (
 	CHAIN_RST, CHAIN_RST_N, H3, H3_N, H2, H2_N, H1, H1_N, T0, T0_N, T1,
 	T1_N, T2, T2_N, ESW_A, ESW_A_N, ESW_C, ESW_C_N, ESW_Y, ESW_Y_N, HSW0_C,
 	HSW0_C_N, HSW0_Y, HSW0_Y_N, HSW1_C, HSW1_C_N, HSW1_Y, HSW1_Y_N,
-	FLATCH_D1, FLATCH_D1_N, FLATCH_D2, FLATCH_D2_N, FLATCH_Y, FLATCH_Y_N);
+	FLATCH_D1, FLATCH_D1_N, FLATCH_D2, FLATCH_D2_N, FLATCH_Y, FLATCH_Y_N,
+	TGSEL_PH, TGSEL_PH_N, TGSEL_CN, TGSEL_CN_N, TGSEL_CP, TGSEL_CP_N,
+	TGSEL_Y, TGSEL_Y_N, AND2S_A, AND2S_A_N, AND2S_C1, AND2S_C1_N, AND2S_C2,
+	AND2S_C2_N, AND2S_M, AND2S_M_N, AND2S_Y, AND2S_Y_N, OR2P_A, OR2P_A_N,
+	OR2P_C1, OR2P_C1_N, OR2P_C2, OR2P_C2_N, OR2P_Y, OR2P_Y_N);
 	input PH0, PH1, PH2, PH3, PH4, PH5, CK1, CK1_N, CK2, CK2_N;
 	input COUNT_RST, COUNT_RST_N, CHAIN_RST, CHAIN_RST_N, H3, H3_N, H2;
 	input H2_N, H1, H1_N, T0, T0_N, T1, T1_N, T2, T2_N;
@@ -13,6 +17,11 @@ module adi_block (
 	input HSW1_C_N, FLATCH_D1, FLATCH_D1_N, FLATCH_D2, FLATCH_D2_N;
 	output ESW_Y, ESW_Y_N, HSW0_Y, HSW0_Y_N, HSW1_Y, HSW1_Y_N;
 	inout FLATCH_Y, FLATCH_Y_N;
+	input TGSEL_PH, TGSEL_PH_N, TGSEL_CN, TGSEL_CN_N, TGSEL_CP, TGSEL_CP_N;
+	input AND2S_A, AND2S_A_N, AND2S_C1, AND2S_C1_N, AND2S_C2, AND2S_C2_N;
+	input OR2P_A, OR2P_A_N, OR2P_C1, OR2P_C1_N, OR2P_C2, OR2P_C2_N;
+	output TGSEL_Y, TGSEL_Y_N, AND2S_M, AND2S_M_N, AND2S_Y, AND2S_Y_N;
+	output OR2P_Y, OR2P_Y_N;
 	wire QB1, QB1_N, QB2, QB2_N, QB3, QB3_N;
 	wire s0, s0_n, s1, s1_n, s2, s2_n, s3, s3_n, s4, s4_n, s5, s5_n;
 	wire s6, s6_n, s7, s7_n, s8, s8_n, s9, s9_n, s10, s10_n, s11;
@@ -83,4 +92,10 @@ module adi_block (
 	adi_hsw0_x1 spare_hsw0 (.C(HSW0_C), .C_N(HSW0_C_N), .Y(HSW0_Y), .Y_N(HSW0_Y_N));
 	adi_hsw1_x1 spare_hsw1 (.C(HSW1_C), .C_N(HSW1_C_N), .Y(HSW1_Y), .Y_N(HSW1_Y_N));
 	adi_flatch_x1 spare_flatch (.D1(FLATCH_D1), .D1_N(FLATCH_D1_N), .D2(FLATCH_D2), .D2_N(FLATCH_D2_N), .Y(FLATCH_Y), .Y_N(FLATCH_Y_N));
+	adi_tgsel_x2 spare_tgsel (.PH(TGSEL_PH), .PH_N(TGSEL_PH_N), .CN(TGSEL_CN), .CN_N(TGSEL_CN_N),
+		.CP(TGSEL_CP), .CP_N(TGSEL_CP_N), .Y(TGSEL_Y), .Y_N(TGSEL_Y_N));
+	adi_and2s_x1 spare_and2s (.A(AND2S_A), .A_N(AND2S_A_N), .C1(AND2S_C1), .C1_N(AND2S_C1_N),
+		.C2(AND2S_C2), .C2_N(AND2S_C2_N), .M(AND2S_M), .M_N(AND2S_M_N), .Y(AND2S_Y), .Y_N(AND2S_Y_N));
+	adi_or2p_x1 spare_or2p (.A(OR2P_A), .A_N(OR2P_A_N), .C1(OR2P_C1), .C1_N(OR2P_C1_N),
+		.C2(OR2P_C2), .C2_N(OR2P_C2_N), .Y(OR2P_Y), .Y_N(OR2P_Y_N));
 endmodule
