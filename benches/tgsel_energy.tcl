@@ -22,10 +22,9 @@ set vdd [dict get $setup vdd]
 set folder [dict get $setup folder]
 
 # Selections repeat every 12 steps, the least launch interval of the
-# chain, and the window is the second of them. A phase edge pushes the
-# open selector's output by a fifth of the supply through its coupling, and
-# the next one pushes it back, so only a repeated selection returns every
-# node to where it started.
+# chain, and the window is the second of them, so that the line and the
+# latch's inner nodes start it where a running chain leaves them and end
+# it there.
 set interval 12
 set from [expr {($phase - 4 + $interval) * $step}]
 set to [expr {($phase + 8 + $interval) * $step}]

@@ -407,6 +407,7 @@ proc path_state {spec path} {
     return $state
 }
 
+# path_closed: whether any path of an output is closed in a state
 proc path_closed {spec output state} {
     foreach path [dict get $spec outputs $output paths] {
         if {[llength [lmap control $path {expr {[dict get $state $control] ? [continue] : $control}}]] == 0} {
@@ -416,8 +417,8 @@ proc path_closed {spec output state} {
     return 0
 }
 
-# path_groups: each distinct closed path with its state and the outputs
-# that close through it, each with the index of the path among its own
+# path_groups: each distinct path with the outputs that close through it,
+# each with the index of the path among its own
 proc path_groups {spec} {
     set groups {}
     dict for {output description} [dict get $spec outputs] {

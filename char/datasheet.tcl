@@ -27,6 +27,18 @@ set sheets {
         function "Reversible dual-rail toggle flip-flop. With quadrature clocks and CK2 lagging CK1, Q moves on each rising edge of CK1 and QB on each falling edge, so both divide by two and Q leads QB by a quarter output period. With CK2 leading CK1 the sequence runs backwards. RST clears Q and QB to 0 and is released while CK1 is 0. The state sequence and reset are given in the cell list (doc/cells.rst)."
         benches {tff_toggle}
     }
+    adi_tgsel_x2 {
+        function "Single-edge selector. PH passes to Y through an nFET on CN and a pFET on CP_N, and PH_N to Y_N through a pFET on CN_N and an nFET on CP. With CN and CP taken from the chain pulses that lead and lag an edge of PH, the selector is closed for that edge alone. CN and CP are 1 together to close it and 0 together to open it."
+        benches {tgsel_energy}
+    }
+    adi_and2s_x1 {
+        function "Series pair of electroid switches. M follows A and M_N follows A_N while C1 is 1, and Y follows M and Y_N follows M_N while C2 is 1. M is an output, so that the charge Y took through it can be returned the same way. With C1 at 0 and C2 at 1, M and Y float together."
+        benches {}
+    }
+    adi_or2p_x1 {
+        function "Parallel pair of electroid switches. Y follows A and Y_N follows A_N while C1 or C2 is 1, and both float while both are 0."
+        benches {}
+    }
     adi_sr6_x1 {
         function "One stage of the six-phase chain. S rises with PHA through the rising switch, closed by P1 and P3_N, and falls with PHB through the falling switch, closed by N1 and N3_N; S_N takes the mirrored phases and controls. A floating latch released by L2 or R2 holds the stage at 0 between pulses, and RST clears it to 0 at power-up. Launches at the head of a chain are at least 12 steps apart."
         benches {sr6_chain}

@@ -48,19 +48,50 @@ Every logic signal X is a pair of wires X and X_N. A switch is closed while its 
      - drawn
    * - adi_tgsel_x2
      - 4
-     - single-edge selector
+     - single-edge selector, PH to Y through an nFET on CN and a pFET on CP_N, PH_N to Y_N through a pFET on CN_N and an nFET on CP
      - PH PH_N CN CN_N CP CP_N Y Y_N VDD VSS
-     - drawn as a part of adi_sr6_x1, no views of its own
+     - drawn, also placed twice in adi_sr6_x1
    * - adi_and2s_x1
      - 8
      - series pair, M = A while C1 and Y = M while C2
      - A A_N C1 C1_N C2 C2_N M M_N Y Y_N VDD VSS
-     - not drawn
+     - drawn
    * - adi_or2p_x1
      - 8
      - parallel pair, Y = A while C1 or C2
      - A A_N C1 C1_N C2 C2_N Y Y_N VDD VSS
-     - not drawn
+     - drawn
+
+Selector and pairs
+------------------
+
+adi_tgsel_x2 passes one edge of a phase. Its nFET and pFET take their gates from two pulses, one of which leads the edge and one of which lags it, and the complement rail takes the mirrored controls. The gate of each device is high, or low for a pFET, only while its phase sits at the level that the device cannot pass, so each device conducts only in the step in which both pulses overlap. The selector is drawn on the record of adi_esw_x1, with the true rail in the lower half, CN and CP on track 2 and CN_N and CP_N on track 6.
+
+adi_and2s_x1 and adi_or2p_x1 are assemblies of two adi_esw_x1 in one row, 8.64 um wide. In adi_and2s_x1 the first switch passes A to M on C1 and the second M to Y on C2, with M and M_N carried to the second switch on Metal3. M is an output, so that the charge that Y took through M can be returned the same way. In adi_or2p_x1 both switches pass A to Y, with A, Y and their complements joined on Metal3.
+
+The legal expressions of the sign-off configuration state the control states each cell is meant for, and the Verilog models print a message when a forbidden state lasts 10 ps or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Closed
+     - Open
+     - Forbidden
+   * - adi_tgsel_x2
+     - CN = 1 and CP = 1
+     - CN = 0 and CP = 0
+     - a pair at one level, or CN and CP apart, which leaves each rail on one device
+   * - adi_and2s_x1
+     - M while C1 = 1, Y while C1 = 1 and C2 = 1
+     - M while C1 = 0, Y while either is 0
+     - a pair at one level
+   * - adi_or2p_x1
+     - Y while C1 = 1 or C2 = 1
+     - Y while C1 = 0 and C2 = 0
+     - a pair at one level
+
+With C1 = 0 and C2 = 1, M and Y of adi_and2s_x1 float together.
 
 Six-phase chain
 ---------------

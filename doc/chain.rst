@@ -92,3 +92,82 @@ On sine phases at the slow corner one stage reaches 1.023 V, 94.7% of the supply
 Without the reset, latches that start at 1 pulse with no launch (no_reset_idle_ok is 0), and with it the same start gives an idle chain and pulses in order. A launch in every cycle keeps the pulses in order but costs 11 to 35 times the loss of a pulse, because the next pulse turns on a rising switch while S is still high and its phase is falling, which shorts two phases through S. Launches at the head ports are therefore at least 12 steps apart.
 
 fullon_ratio is below 1, where the electroid paper gives 1.8, and it is not yet a like-for-like comparison. The reference stage drives all six control pins of a neighbour, as a stage inside a long chain does. In the bench's line of eight, the head and tail pulses are ideal sources, so every stage within three of either end drives fewer control pins, and only stages 3 and 4 carry the full load. The chain's mean pulse loss is therefore taken over a lighter load than the reference's.
+
+Selector bench
+--------------
+
+The selector bench (benches/tgsel_energy.tcl) passes a rise and the following fall of one phase, PH5, through two adi_tgsel_x2 on the netlist of ``signoff extract``, as the rising and falling switches of a chain stage do. The rising selector takes s(4) on CN and s(2) on CP, which lead and lag the rise in step 5, and the falling selector s(5) and s(7) for the fall in step 8. PH_N is PH2. A step is 2 ns. The pulses are ideal sources of the chain's shape, launched every 12 steps, the least launch interval of the chain. An adi_flatch_x1 holds Y between its edges, released by s(3) for the rise and s(6) for the fall, and Y and Y_N each carry 10 fF.
+
+The window is the second selection, two phase periods from the top of PH5 before its previous fall to its top after its next rise, so it holds the fall in step 2, the rise in step 5, the fall in step 8 and the rise in step 11 of that selection, 12 steps later. The bench fails unless the phase crosses 50% in that order and at nothing else in the window. Loss is the energy balance of every source over the window at reltol 1e-6. The first selection settles the line and the latch's inner nodes where a running chain leaves them. Without the latch, the coupling from an edge of the phase moved an open selector's output by about a fifth of the supply in a trial at the typical corner, and the window did not end where it started.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - loss_aj
+     - half the loss of the window, for its two selected edges
+   * - held_loss_aj
+     - a quarter of the loss of the same window with the rising selector closed throughout, the falling one open and the latch released, for the four edges it passes
+   * - fullon_ratio
+     - loss_aj over held_loss_aj
+   * - swing_pct
+     - the least of the rise and fall of Y and Y_N across the selected edges, as a share of the supply, from the start of the rise to the middle of the high phase and from there to the end of the fall
+   * - sine_loss_aj, sine_held_loss_aj, sine_fullon_ratio
+     - the same on sine phases and pulses of the chain's sine shape
+
+The figures below were printed by the bench in ``signoff run signoff/adi.toml --only spec``, which judged tgsel_energy_ratio (at most 1.5) and tgsel_swing (at least 95%) met at both corners. Each corner took about 30 s of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - loss_aj
+     - 2311.6
+     - 3205.3
+   * - held_loss_aj
+     - 2220.2
+     - 3125.0
+   * - fullon_ratio
+     - 1.041
+     - 1.026
+   * - swing_pct
+     - 100.8
+     - 100.9
+   * - sine_loss_aj
+     - 4286.7
+     - 4885.0
+   * - sine_held_loss_aj
+     - 1052.1
+     - 1564.8
+   * - sine_fullon_ratio
+     - 4.07
+     - 3.12
+
+On trapezoidal phases both devices of a selector are fully on through its edge, and an edge costs what it costs with the selector held on, within 4%. The swing exceeds 100% by less than 1%, because the samples of Y lie up to 17 mV outside the rails in the typical run. On sine phases the selectors are only partly on at mid-swing, as V_T/V_DD of the lv devices is 0.38 to 0.49, and an edge costs three to four times as much, where the electroid paper gives 1.8 for V_T/V_DD of 0.25 (section II(b)).
+
+With the planted fault tgsel_controls_exchanged, the pulses that lead and lag each edge are exchanged between the nFETs and the pFETs. Each device is then on while its phase sits at the level it passes well, so the rising selector turns on during the previous fall and the falling selector stays on into the next rise, each with a voltage across it, and the latch holds Y against them. In the faults check of ``signoff run signoff/adi.toml --only faults``, the bench on the faulted copy printed the figures below, and tgsel_energy_ratio failed at both corners. The swing stays full, since the selected edges still pass, so the ratio alone shows the fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, faulted copy
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - loss_aj
+     - 9252.6
+     - 6727.3
+   * - held_loss_aj
+     - 2220.3
+     - 3125.0
+   * - fullon_ratio
+     - 4.17
+     - 2.15
+   * - swing_pct
+     - 99.94
+     - 99.92
+   * - sine_fullon_ratio
+     - 12.7
+     - 4.88

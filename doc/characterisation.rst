@@ -43,6 +43,45 @@ The two rails of a dual-rail input always move together, as the cells are used. 
 
 The disable arcs depend on the pull, which stands for a bus keeper or the next driver. With 10 kOhm against an on-resistance of a few kOhm the output starts 10% to 25% of the supply away from its rail, and it begins to move while the control is still above 50%, so the disable delays are negative.
 
+Selector and pairs
+------------------
+
+The enable group of adi_tgsel_x2 is CN and CP with their complements, which close the selector together. Its legal expression keeps CN and CP at one level, since either alone leaves each rail on one device, which passes one level only. The pass arcs PH to Y and PH_N to Y_N carry the condition CN & !CN_N & CP & !CP_N, and the enable and disable arcs of CN, CN_N, CP and CP_N are all taken from one edge of the whole group.
+
+signoff's arcs check does not simulate these enable arcs or the capacitance of the four control pins, and notes that no input sequence that the legal expression allows shows them. tests/selector.test simulates the enable of CN to Y rising at 0.5 ns and 10 fF with all four rails moving, and meets the table's delay and transition within 5%, while the falling table lies outside that. The characteriser moves CN alone for its capacitance. With the whole group moving, PH at each level and the outputs settled there, the same test finds the charge of CN within 10% of the library's capacitance.
+
+adi_and2s_x1 and adi_or2p_x1 list for each output the paths of switches that close it, each a list of controls in series. M closes through C1, Y of adi_and2s_x1 through C1 and C2 in series, and Y of adi_or2p_x1 through C1 or through C2. For each path the characteriser simulates the data edge with the controls of the path closed and every other control open, and the enable and disable edges of each control of the path with the rest of the path closed. Every arc through a path carries the levels of the controls that it holds as its condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Condition
+   * - adi_and2s_x1
+     - A to M, and C1 enabling or disabling M
+     - C2 = 0
+   * - adi_and2s_x1
+     - A to Y
+     - C1 = 1 and C2 = 1
+   * - adi_and2s_x1
+     - C1 enabling or disabling Y
+     - C2 = 1
+   * - adi_and2s_x1
+     - C2 enabling or disabling Y
+     - C1 = 1
+   * - adi_or2p_x1
+     - A to Y, once for each path
+     - C1 = 1 and C2 = 0, and C1 = 0 and C2 = 1
+   * - adi_or2p_x1
+     - C1 enabling or disabling Y
+     - C2 = 0
+   * - adi_or2p_x1
+     - C2 enabling or disabling Y
+     - C1 = 0
+
+In an enable edge of adi_and2s_x1 through C1 with C2 at 1, M and Y are one node, so both start at the other rail. The complement outputs start at their enabled level, as in the other switches. A run ends 100 kOhm times the load after the edge for each switch of its path. Both pairs are characterised on the 3 by 3 tables of the flip-flop.
+
 Toggle flip-flop
 ----------------
 

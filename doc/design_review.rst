@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. The rows of the flip-flop, the routed block and the sizing loop follow in tables of their own.
+This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. The rows of the flip-flop, the routed block, the sizing loop and the locked rows follow in tables of their own.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table holds the thirteen findings of the design review of the plan and the 
      - V_T/V_DD of the lv devices at 1.2 V is 0.38 to 0.49 rather than 0.25. Under sine drive adi_tgsel_x2 therefore loses 3.7 to 4.8 times as much as a fully-on gate at every gamma, so the unfaulted cell fails a limit of 2.5 and the planted fault has no passing row to break.
      - high
      - The chain and the selectors run on trapezoidal six-phase clocks, which hold both gates fully on through each edge. The trapezoidal ratio tgsel_energy_ratio is the binding row, and tgsel_sine_ratio is a stretch row beside the paper's 1.8. The bench window takes in the neighbouring edges of the phase, so exchanged controls raise the ratio.
-     - The tgsel_energy bench and the planted fault with the controls of adi_tgsel_x2 exchanged. The cell, the bench and the fault do not exist yet, and the pending list carries them.
+     - The tgsel_energy bench of ``signoff run signoff/adi.toml --only spec`` gives fullon_ratio 1.041 (typical) and 1.026 (slow) on trapezoidal phases, swing_pct 100.8 and 100.9, and the stretch figure sine_fullon_ratio 4.07 and 3.12 (doc/chain.rst, Selector bench). The planted fault tgsel_controls_exchanged (tests/faults/tgsel_controls_exchanged.patch) exchanges the leading and lagging pulses between the nFETs and pFETs, and the faults check finds tgsel_energy_ratio failing with it.
    * - 4
      - In a ring whose neighbours are all idle, P1 stays at 0 and P3_N at VDD, so no switch closes and every latch keeps its stage at 0. A line started only at its head stalls at its tail, because its last stages never receive s(i+1) to s(i+3).
      - high
@@ -36,7 +36,7 @@ This table holds the thirteen findings of the design review of the plan and the 
      - If both rails share the nFET gate P1 and the pFET gate P3_N, the pFET on the S_N rail closes near -120 degrees with about 0.8 V across it and ties the latch to PHA_N. The nFET of the falling switch on S_N also closes while the rising switch still conducts. The Y_N rail of adi_tgsel_x2 fails in the same way.
      - high
      - The complement rail is driven by the mirrored controls. adi_sr6_x1 gains P1_N, P3, N1_N and N3 and has 20 ports, and adi_tgsel_x2 gains CN_N and CP.
-     - adi_sr6_x1 takes the mirrored controls through its two adi_tgsel_x2 selectors, and the sr6_chain bench shows S and S_N in order at both corners. The tgsel_energy bench does not exist yet, and the pending list carries it.
+     - adi_sr6_x1 takes the mirrored controls through its two adi_tgsel_x2 selectors, and the sr6_chain bench shows S and S_N in order at both corners. adi_tgsel_x2 is a library cell with CN_N and CP, and its schematic, layout and the LVS of ``signoff run`` agree on them. The tgsel_energy bench drives both rails and takes the least swing of Y and Y_N, 100.8% (typical) and 100.9% (slow), at a loss per selected edge within 4.1% of the cells held on.
    * - 6
      - A floating latch with one release input, on a line whose rise and fall are 240 degrees apart, is released for one edge and holds the line against the other. Current then flows from VDD into the power-clock. A second latch on the same line would fight the first edge.
      - high
@@ -182,3 +182,23 @@ The two rows are the loop's cases of the review of the flip-flop, block and loop
      - high
      - Each point writes its rows into its own folder and renames them into place whole. Gathering fails and names every point of the list that left no rows, rows of another point, or rows other than one a corner or one failed row.
      - ``tests/loop.test`` (loop-lost-worker, loop-lost-no-file, loop-garbled-rows, loop-corner-missing). Gathering two points of which one left no rows fails and names that point, and no points.csv is written.
+
+Locked rows
+-----------
+
+Row 20 carries the number of the review of the counter, loop, cell and block work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A locked row added before its bench fails the spec check, a project copy of the limits that differs from the lock fails the lock check, and a pending row over a stretch row fails as well, since nothing under it fails.
+     - high
+     - The limits file is the locked copy. A locked row stays in signoff/pending with its reason until its bench exists and meets it at both corners, and a stretch figure away from its reference is recorded as a plan:figure row.
+     - ``signoff lock`` passes with the limits file unchanged. In ``signoff run signoff/adi.toml --only spec`` the bench tgsel_energy met tgsel_energy_ratio and tgsel_swing at both corners, the check then failed their two pending rows because nothing failed under them, and the rows were removed. tgsel_sine_ratio is a stretch row with no pending row, and its figure stands as plan:figure:tgsel_sine_ratio.

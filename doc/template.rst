@@ -111,7 +111,7 @@ LEF abstracts are the views that the router reads, in a user's flow as in the bl
 Cells as built
 --------------
 
-The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. Along a signal net the resistance of that netlist from the port to any device terminal is at most 76 Ohm (CK2_N of adi_tff_x1), small against the switches' kilohms. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
+The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. Along a signal net the resistance of that netlist from the port to any device terminal is at most 76 Ohm (CK2_N of adi_tff_x1), small against the switches' kilohms. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. These two figures were taken before adi_tgsel_x2, adi_and2s_x1 and adi_or2p_x1 were drawn, and the RC netlists of the pairs hold single resistors of up to 3.4 kOhm (adi_and2s_x1) and 6.8 kOhm (adi_or2p_x1), whose parallel paths have not been measured. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +165,31 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 551.58
      - 135.63
      - 0.38
+   * - adi_tgsel_x2
+     - w_n 0.68, gamma 1, fingers 2, spacing 2
+     - 2 of 0.34, 2 of 0.34
+     - 4.32 by 7.56
+     - 32.66
+     - 6.31
+     - 0.38
+   * - adi_and2s_x1
+     - its parts' records
+     - as its parts
+     - 8.64 by 7.56
+     - 65.32
+     - 14.42
+     - 0.38
+   * - adi_or2p_x1
+     - its parts' records
+     - as its parts
+     - 8.64 by 7.56
+     - 65.32
+     - 15.03
+     - 0.38
 
-Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes and in adi_sr6_x1 for S and S_N. The LEF covers all of it as obstructions.
+Metal3 is used inside a cell only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, in adi_sr6_x1 for S and S_N, in adi_and2s_x1 for M and M_N and in adi_or2p_x1 for A, Y and their complements. The LEF covers all of it as obstructions.
 
-The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, and adi_tff_x1 abuts eighteen switches and half switches, two of them upside down (doc/cells.rst).
+The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_tgsel_x2 is adi_esw_x1 with a pin of its own on each gate, CN and CP on track 2 and CN_N and CP_N on track 6. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, adi_and2s_x1 and adi_or2p_x1 abut two adi_esw_x1 each, and adi_tff_x1 abuts eighteen switches and half switches, two of them upside down (doc/cells.rst).
 
 Blocks
 ------

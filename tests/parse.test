@@ -125,6 +125,31 @@ test parse-condition {a state as a Liberty condition on both rails} {
     condition [dict get $cells adi_esw_x1] {A 1 C 0}
 } {A & !A_N & !C & C_N}
 
+# closing paths of the pairs and the selector's enable group
+set and2s [dict get $cells adi_and2s_x1]
+set or2p [dict get $cells adi_or2p_x1]
+test parse-path-series-first {Y of the series pair stays open with C1 alone} {
+    path_closed $and2s Y {C1 1 C2 0}
+} 0
+test parse-path-series-second {Y of the series pair stays open with C2 alone} {
+    path_closed $and2s Y {C1 0 C2 1}
+} 0
+test parse-path-series-both {Y of the series pair closes with both} {
+    list [path_closed $and2s Y {C1 1 C2 1}] [path_closed $and2s M {C1 1 C2 0}]
+} {1 1}
+test parse-path-parallel {Y of the parallel pair closes with either control and opens with neither} {
+    lmap state {{C1 1 C2 0} {C1 0 C2 1} {C1 0 C2 0}} {path_closed $or2p Y $state}
+} {1 1 0}
+test parse-path-state {a path's controls at 1 and the other control at 0} {
+    list [path_state $or2p C2] [path_state $and2s {C1 C2}]
+} {{C1 0 C2 1} {C1 1 C2 1}}
+test parse-path-groups {outputs that share a path are grouped with their path index} {
+    path_groups $or2p
+} {C1 {Y 0 Y_N 0} C2 {Y 1 Y_N 1}}
+test parse-group-senses {every rail of the selector's group moves on an enable edge} {
+    group_senses [dict get $cells adi_tgsel_x2] 1
+} {CN 1 CN_N 0 CP 1 CP_N 0}
+
 # bench set-up
 test parse-bench-usage {a bench run with no corner fails} {
     error_of {adi::bench::setup esw_energy {} adi_esw_x1}

@@ -54,6 +54,7 @@ make test
 | GNU parallel (Debian's parallel) | the loop's smoke run, and its points on several hosts |
 | gnuplot (Debian's gnuplot-nox) | the loop's figures |
 | OpenROAD | the routed block |
+| Icarus Verilog (iverilog, vvp) | the models' own tests |
 | `signoff` | the project's sign-off |
 
 The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of this library. It checks DRC in the kit's KLayout deck, LVS, extraction, LEF, originality, abutment with kit cells, the cells' logic and Liberty, and every specification row of signoff/adi.limits.toml, which is a locked copy of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and everything not met or not built stands in signoff/pending. No tool named in the plan has been replaced by another.
