@@ -96,9 +96,9 @@ fullon_ratio is below 1, where the electroid paper gives 1.8, and it is not yet 
 Selector bench
 --------------
 
-The selector bench (benches/tgsel_energy.tcl) passes a rise and the following fall of one phase, PH5, through two adi_tgsel_x2 on the netlist of ``signoff extract``, as the rising and falling switches of a chain stage do. The rising selector takes s(4) on CN and s(2) on CP, which lead and lag the rise in step 5, and the falling selector s(5) and s(7) for the fall in step 8. PH_N is PH2. A step is 2 ns. The pulses are ideal sources of the chain's shape, launched every 12 steps, the least launch interval of the chain. An adi_flatch_x1 holds Y between its edges, released by s(3) for the rise and s(6) for the fall, and Y and Y_N each carry 10 fF.
+The selector bench (benches/tgsel_energy.tcl) passes a rise and the following fall of one phase, PH5, through two adi_tgsel_x2 on the netlist of ``signoff extract``, as the rising and falling switches of a chain stage do. The rising selector takes s(4) on CN and s(2) on CP, the pulses that lead and lag the rise in step 5, and the falling selector s(5) and s(7) for the fall in step 8. PH_N is PH2. A step is 2 ns. The pulses are ideal sources of the chain's shape, launched every 12 steps, the least launch interval of the chain, so the selections repeat with the rise in step 17 and the fall in step 20. An adi_flatch_x1 holds Y between its edges, released by s(3) for the rise and s(6) for the fall, and Y and Y_N each carry 10 fF.
 
-The window is the second selection, two phase periods from the top of PH5 before its previous fall to its top after its next rise, so it holds the fall in step 2, the rise in step 5, the fall in step 8 and the rise in step 11 of that selection, 12 steps later. The bench fails unless the phase crosses 50% in that order and at nothing else in the window. Loss is the energy balance of every source over the window at reltol 1e-6. The first selection settles the line and the latch's inner nodes where a running chain leaves them. Without the latch, the coupling from an edge of the phase moved an open selector's output by about a fifth of the supply in a trial at the typical corner, and the window did not end where it started.
+The window is the second selection, two phase periods from the top of PH5 before its previous fall to its top after its next rise. It holds the falls in steps 14 and 20 and the rises in steps 17 and 23, of which the rise in step 17 and the fall in step 20 are selected. The bench fails unless the phase crosses 50% in that order and at nothing else in the window. Loss is the energy balance of every source over the window at reltol 1e-6. The first selection settles the line and the latch's inner nodes where a running chain leaves them. Without the latch, the coupling from an edge of the phase moved an open selector's output by about a fifth of the supply in a trial at the typical corner, and the window did not end where it started.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ The figures below were printed by the bench in ``signoff run signoff/adi.toml --
      - 4.07
      - 3.12
 
-On trapezoidal phases both devices of a selector are fully on through its edge, and an edge costs what it costs with the selector held on, within 4%. The swing exceeds 100% by less than 1%, because the samples of Y lie up to 17 mV outside the rails in the typical run. On sine phases the selectors are only partly on at mid-swing, as V_T/V_DD of the lv devices is 0.38 to 0.49, and an edge costs three to four times as much, where the electroid paper gives 1.8 for V_T/V_DD of 0.25 (section II(b)).
+On trapezoidal phases both devices of a selector are fully on through its edge, and an edge costs what it costs with the selector held on, within 4%. The swing exceeds 100% by less than 1%, since Y is sampled a little outside the rails. On sine phases the selectors are only partly on at mid-swing, as V_T/V_DD of the lv devices is 0.38 to 0.49, and an edge costs three to four times as much, where the electroid paper gives 1.8 for V_T/V_DD of 0.25 (section II(b)).
 
 With the planted fault tgsel_controls_exchanged, the pulses that lead and lag each edge are exchanged between the nFETs and the pFETs. Each device is then on while its phase sits at the level it passes well, so the rising selector turns on during the previous fall and the falling selector stays on into the next rise, each with a voltage across it, and the latch holds Y against them. In the faults check of ``signoff run signoff/adi.toml --only faults``, the bench on the faulted copy printed the figures below, and tgsel_energy_ratio failed at both corners. The swing stays full, since the selected edges still pass, so the ratio alone shows the fault.
 

@@ -26,7 +26,7 @@ This table holds the thirteen findings of the design review of the plan and the 
      - V_T/V_DD of the lv devices at 1.2 V is 0.38 to 0.49 rather than 0.25. Under sine drive adi_tgsel_x2 therefore loses 3.7 to 4.8 times as much as a fully-on gate at every gamma, so the unfaulted cell fails a limit of 2.5 and the planted fault has no passing row to break.
      - high
      - The chain and the selectors run on trapezoidal six-phase clocks, which hold both gates fully on through each edge. The trapezoidal ratio tgsel_energy_ratio is the binding row, and tgsel_sine_ratio is a stretch row beside the paper's 1.8. The bench window takes in the neighbouring edges of the phase, so exchanged controls raise the ratio.
-     - The tgsel_energy bench of ``signoff run signoff/adi.toml --only spec`` gives fullon_ratio 1.041 (typical) and 1.026 (slow) on trapezoidal phases, swing_pct 100.8 and 100.9, and the stretch figure sine_fullon_ratio 4.07 and 3.12 (doc/chain.rst, Selector bench). The planted fault tgsel_controls_exchanged (tests/faults/tgsel_controls_exchanged.patch) exchanges the leading and lagging pulses between the nFETs and pFETs, and the faults check finds tgsel_energy_ratio failing with it.
+     - The tgsel_energy bench of ``signoff run signoff/adi.toml --only spec`` gives fullon_ratio 1.041 (typical) and 1.026 (slow) on trapezoidal phases, swing_pct 100.8 and 100.9, and the stretch figure sine_fullon_ratio 4.07 and 3.12 (doc/chain.rst, Selector bench). The planted fault tgsel_controls_exchanged (tests/faults/tgsel_controls_exchanged.patch) exchanges the leading and lagging pulses between the nFETs and pFETs, and in the faults check of ``signoff run signoff/adi.toml --only faults`` the faulted copy printed fullon_ratio 4.17 (typical) and 2.15 (slow), so tgsel_energy_ratio failed with it.
    * - 4
      - In a ring whose neighbours are all idle, P1 stays at 0 and P3_N at VDD, so no switch closes and every latch keeps its stage at 0. A line started only at its head stalls at its tail, because its last stages never receive s(i+1) to s(i+3).
      - high

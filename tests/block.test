@@ -224,7 +224,7 @@ test block-netlist-cells {the block holds every row cell of the library, four co
     }
     list [lmap cell [library_cells] {expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}}] \
         [dict get $counts adi_tff_x1] [dict get $counts adi_sr6_x1]
-} {{1 1 1 1 16 4} 4 16}
+} {{1 1 1 1 16 4 1 1 1} 4 16}
 test block-netlist-chain {stage i of the chain takes phases i and i+1 and its neighbours' pulses} {
     set wrong {}
     for {set i 0} {$i < 16} {incr i} {
