@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. The rows of the flip-flop, the routed block and the sizing loop follow in tables of their own.
+This table holds the thirteen findings of the design review of the plan and the two cases of a second review of it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. The rows of the flip-flop, the routed block, the sizing loop and the locked rows follow in tables of their own.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table holds the thirteen findings of the design review of the plan and the 
      - V_T/V_DD of the lv devices at 1.2 V is 0.38 to 0.49 rather than 0.25. Under sine drive adi_tgsel_x2 therefore loses 3.7 to 4.8 times as much as a fully-on gate at every gamma, so the unfaulted cell fails a limit of 2.5 and the planted fault has no passing row to break.
      - high
      - The chain and the selectors run on trapezoidal six-phase clocks, which hold both gates fully on through each edge. The trapezoidal ratio tgsel_energy_ratio is the binding row, and tgsel_sine_ratio is a stretch row beside the paper's 1.8. The bench window takes in the neighbouring edges of the phase, so exchanged controls raise the ratio.
-     - The tgsel_energy bench and the planted fault with the controls of adi_tgsel_x2 exchanged. The cell, the bench and the fault do not exist yet, and the pending list carries them.
+     - The tgsel_energy bench of ``signoff run signoff/adi.toml --only spec`` gives fullon_ratio 1.041 (typical) and 1.026 (slow) on trapezoidal phases, swing_pct 100.8 and 100.9, and the stretch figure sine_fullon_ratio 4.07 and 3.12 (doc/chain.rst, Selector bench). The planted fault tgsel_controls_exchanged (tests/faults/tgsel_controls_exchanged.patch) exchanges the leading and lagging pulses between the nFETs and pFETs, and in the faults check of ``signoff run signoff/adi.toml --only faults`` the faulted copy printed fullon_ratio 4.17 (typical) and 2.15 (slow), so tgsel_energy_ratio failed with it.
    * - 4
      - In a ring whose neighbours are all idle, P1 stays at 0 and P3_N at VDD, so no switch closes and every latch keeps its stage at 0. A line started only at its head stalls at its tail, because its last stages never receive s(i+1) to s(i+3).
      - high
@@ -36,7 +36,7 @@ This table holds the thirteen findings of the design review of the plan and the 
      - If both rails share the nFET gate P1 and the pFET gate P3_N, the pFET on the S_N rail closes near -120 degrees with about 0.8 V across it and ties the latch to PHA_N. The nFET of the falling switch on S_N also closes while the rising switch still conducts. The Y_N rail of adi_tgsel_x2 fails in the same way.
      - high
      - The complement rail is driven by the mirrored controls. adi_sr6_x1 gains P1_N, P3, N1_N and N3 and has 20 ports, and adi_tgsel_x2 gains CN_N and CP.
-     - adi_sr6_x1 takes the mirrored controls through its two adi_tgsel_x2 selectors, and the sr6_chain bench shows S and S_N in order at both corners. The tgsel_energy bench does not exist yet, and the pending list carries it.
+     - adi_sr6_x1 takes the mirrored controls through its two adi_tgsel_x2 selectors, and the sr6_chain bench shows S and S_N in order at both corners. adi_tgsel_x2 is a library cell with CN_N and CP, and its schematic, layout and the LVS of ``signoff run`` agree on them. The tgsel_energy bench drives both rails and takes the least swing of Y and Y_N, 100.8% (typical) and 100.9% (slow), at a loss per selected edge within 4.1% of the cells held on.
    * - 6
      - A floating latch with one release input, on a line whose rise and fall are 240 degrees apart, is released for one edge and holds the line against the other. Current then flows from VDD into the power-clock. A second latch on the same line would fight the first edge.
      - high
@@ -200,5 +200,5 @@ The rows carry the numbers of the review of the counter, loop, cell and block wo
    * - 20
      - Two rows were added to the locked limits before their bench. A project copy that differs from the lock fails the lock check, and counter_order fails with no counter_energy bench, whichever work lands first. A pending row over a stretch row fails too, since nothing under it fails.
      - high
-     - The lock was copied into the project first, and adi:spec:counter_order stood in signoff/pending with that reason until benches/counter_energy.tcl and adi_tff_x2 existed. The stretch row's miss is the project's own row plan:figure:counter_energy_16ns.
-     - The lock and spec checks of ``signoff run signoff/adi.toml`` in ``.ci/run``: lock passes on the copied file, and the spec check judges counter_order at both corners from the counter_energy bench.
+     - The lock was copied into the project first. A locked row stays in signoff/pending with its reason until its bench exists and meets it at both corners, as adi:spec:counter_order did until benches/counter_energy.tcl and adi_tff_x2 existed, and a stretch figure away from its limit or reference is the project's own plan:figure row (plan:figure:counter_energy_16ns, plan:figure:tgsel_sine_ratio).
+     - The lock and spec checks of ``signoff run signoff/adi.toml`` in ``.ci/run``: lock passes on the copied file, and the spec check judges counter_order, tgsel_energy_ratio and tgsel_swing at both corners. When the tgsel_energy bench first met its two rows, the check failed their pending rows because nothing failed under them, and the rows were removed.

@@ -117,7 +117,7 @@ LEF abstracts are the views that the router reads, in a user's flow as in the bl
 Cells as built
 --------------
 
-The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. Along a signal net the resistance of that netlist from the port to any device terminal was at most 76 Ohm (CK2_N of the first drawing of adi_tff_x1, eighteen abutted parts), small against the switches' kilohms. It has not been measured again on the flat drawing of adi_tff_x1 and adi_tff_x2. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
+The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. Along a signal net the resistance of that netlist from the port to any device terminal was at most 76 Ohm (CK2_N of the first drawing of adi_tff_x1, eighteen abutted parts), small against the switches' kilohms. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. These two figures were taken before the flat flip-flops, adi_tgsel_x2, adi_and2s_x1 and adi_or2p_x1 were drawn and have not been measured again. The RC netlists of the pairs hold single resistors of up to 3.4 kOhm (adi_and2s_x1) and 6.8 kOhm (adi_or2p_x1), whose parallel paths have not been measured. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
 
 .. list-table::
    :header-rows: 1
@@ -178,12 +178,33 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 341.11
      - 127.06
      - 0.38
+   * - adi_tgsel_x2
+     - w_n 0.68, gamma 1, fingers 2, spacing 2
+     - 2 of 0.34, 2 of 0.34
+     - 4.32 by 7.56
+     - 32.66
+     - 6.31
+     - 0.38
+   * - adi_and2s_x1
+     - its parts' records
+     - as its parts
+     - 8.64 by 7.56
+     - 65.32
+     - 14.42
+     - 0.38
+   * - adi_or2p_x1
+     - its parts' records
+     - as its parts
+     - 8.64 by 7.56
+     - 65.32
+     - 15.03
+     - 0.38
 
 The rows of adi_tff_x1 and adi_tff_x2 were measured on the layouts of commit "Flip-flop columns within 0.05 um of a track widened", with the template probe of tests/placement.test for size and GatPoly space and ``tclsh tcl/wiring.tcl`` on the netlists of ``signoff extract signoff/adi.toml adi_tff_x1 adi_tff_x2`` for wiring.
 
-Metal3 is used inside the small cells only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes and in adi_sr6_x1 for S and S_N, and the LEF covers all of it as obstructions. The flip-flops carry all their nets on Metal3 and Metal5 lines (doc/cells.rst). A via stack to Metal5 has a Metal3 pad of 0.72 by 0.20 um and a Metal4 pad of 0.26 by 0.56 um, the least areas that M3.d and M4.d allow, and the Metal3 pads of one line that come closer than M3.b are drawn as one piece.
+Metal3 is used inside the small cells only where a net must cross columns that Metal1 and Metal2 cannot pass, in adi_flatch_x1 for the footer and header nodes, in adi_sr6_x1 for S and S_N, in adi_and2s_x1 for M and M_N and in adi_or2p_x1 for A, Y and their complements, and the LEF covers all of it as obstructions. The flip-flops carry all their nets on Metal3 and Metal5 lines (doc/cells.rst). A via stack to Metal5 has a Metal3 pad of 0.72 by 0.20 um and a Metal4 pad of 0.26 by 0.56 um, the least areas that M3.d and M4.d allow, and the Metal3 pads of one line that come closer than M3.b are drawn as one piece.
 
-The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, and adi_tff_x1 and adi_tff_x2 are drawn flat from one procedure, ``adi::toggle::draw`` (doc/cells.rst).
+The rails measure 0.44 um at all three row lines in every cell. adi_esw_x1 puts the true rail's switch in the lower half and the complement's in the upper half. C and C_N run on Metal2 tracks beside the devices through both halves. adi_hsw0_x1 and adi_hsw1_x1 put their devices in the lower half. The nFET's drain stays in the lower half and the pFET's drain is carried on the same track into the empty upper half, where the complement lines of an assembly run. adi_flatch_x1 puts the cross-coupled pair in the lower half and the series footer and header in the upper half, with the footer and header nodes carried between them on Metal3 and a Metal2 riser. adi_tgsel_x2 is adi_esw_x1 with a pin of its own on each gate, CN and CP on track 2 and CN_N and CP_N on track 6. adi_sr6_x1 abuts two adi_tgsel_x2, an adi_flatch_x1 and an adi_hsw0_x1, adi_and2s_x1 and adi_or2p_x1 abut two adi_esw_x1 each, and adi_tff_x1 and adi_tff_x2 are drawn flat from one procedure, ``adi::toggle::draw`` (doc/cells.rst).
 
 Blocks
 ------

@@ -15,6 +15,9 @@ Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit'
 | adi_sr6_x1 | 18 | one stage of the six-phase chain, with its latch and reset | 17.76 by 7.56 |
 | adi_tff_x1 | 52 | reversible toggle flip-flop, a quadrature divide-by-two, with its reset | 41.28 by 7.56 |
 | adi_tff_x2 | 52 | adi_tff_x1 with the output switches S1 to S4 at twice the width | 45.12 by 7.56 |
+| adi_tgsel_x2 | 4 | single-edge selector, Y = PH and Y_N = PH_N while CN = 1 and CP = 1, else both float | 4.32 by 7.56 |
+| adi_and2s_x1 | 8 | series pair, M = A while C1 = 1 and Y = M while C2 = 1 | 8.64 by 7.56 |
+| adi_or2p_x1 | 8 | parallel pair, Y = A while C1 = 1 or C2 = 1 | 8.64 by 7.56 |
 
 Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (lef/), Liberty at typ_1p20V_25C and slow_1p08V_125C (lib/) and a Verilog model (verilog/). The reference manual is in doc/.
 
@@ -53,6 +56,7 @@ make test
 | GNU parallel (Debian's parallel) | the loop's smoke run, and its points on several hosts |
 | gnuplot (Debian's gnuplot-nox) | the loop's figures |
 | OpenROAD | the routed block |
+| Icarus Verilog (iverilog, vvp) | the models' own tests |
 | `signoff` | the project's sign-off |
 
 The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of this library. It checks DRC in the kit's KLayout deck, LVS, extraction, LEF, originality, abutment with kit cells, the cells' logic and Liberty, and every specification row of signoff/adi.limits.toml, which is a locked copy of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and everything not met or not built stands in signoff/pending. No tool named in the plan has been replaced by another.
