@@ -202,3 +202,8 @@ The rows carry the numbers of the review of the counter, loop, cell and block wo
      - high
      - The lock was copied into the project first. A locked row stays in signoff/pending with its reason until its bench exists and meets it at both corners, as adi:spec:counter_order did until benches/counter_energy.tcl and adi_tff_x2 existed, and a stretch figure away from its limit or reference is the project's own plan:figure row (plan:figure:counter_energy_16ns, plan:figure:tgsel_sine_ratio).
      - The lock and spec checks of ``signoff run signoff/adi.toml`` in ``.ci/run``: lock passes on the copied file, and the spec check judges counter_order, tgsel_energy_ratio and tgsel_swing at both corners. When the tgsel_energy bench first met its two rows, the check failed their pending rows because nothing failed under them, and the rows were removed.
+   * - 22
+     - Yield sample time: a 60 s allowance a sample contradicts the plan's 15 s and fills 25 of the 30 sign-off minutes with two cores, and the two-core time of CI was first to be measured only at the end.
+     - medium
+     - 15 s a sample, or a budget row in signoff/pending with the time, and the two-core time of ``.ci/run`` measured once the flat flip-flop and the counter bench were in.
+     - The rows plan:budget:characteriser and plan:budget:counter_energy in signoff/pending give the measured times. ``.ci/run`` on a clean clone of commit d068148 (the flat flip-flop, adi_tff_x2 and counter_energy), pinned to two cores by ``taskset -c 0,1`` with an empty HOME, passed in 2340 s, 39 minutes, while other jobs ran on the other six cores.
