@@ -1,14 +1,14 @@
 Routed block
 ============
 
-The routed block places and routes the library's central cells with OpenROAD and shows that they pass the kit's DRC and LVS as drawn. block/adi_block.v holds a reversible four-bit ripple counter of adi_tff_x1, a line of sixteen adi_sr6_x1 stages and a spare row with one adi_esw_x1, adi_hsw0_x1, adi_hsw1_x1, adi_flatch_x1, adi_tgsel_x2, adi_and2s_x1 and adi_or2p_x1. The selectors and floating latches of the two pattern lines are not in it yet.
+The routed block places and routes the library's central cells with OpenROAD and shows that they pass the kit's DRC and LVS as drawn. block/adi_block.v holds a reversible four-bit ripple counter, tapered with adi_tff_x2 as its first stage and adi_tff_x1 after it, a line of sixteen adi_sr6_x1 stages and a spare row with one adi_esw_x1, adi_hsw0_x1, adi_hsw1_x1, adi_flatch_x1, adi_tgsel_x2, adi_and2s_x1 and adi_or2p_x1. The selectors and floating latches of the two pattern lines are not in it yet.
 
 ``make block`` runs block/flow.tcl in OpenROAD on one thread with seed 42 and writes build/block/adi_block.odb and adi_block.def, and then block/gds.py writes build/block/adi_block.gds in KLayout from the DEF, the kit's cell GDS for the fill cells and build/gds for the library's cells. The settings of the block (netlist, core, fixed cells) are in block/adi_block.tcl. Another settings file is given by BLOCK_CONFIG, which the tests use for their small cases.
 
 Netlist
 -------
 
-count1 to count4 form the counter. count1 is clocked by the block's CK1, CK1_N, CK2 and CK2_N, and each later stage takes Q, Q_N, QB and QB_N of the one before as CK1, CK1_N, CK2 and CK2_N. chain0 to chain15 form the chain. Stage i takes PHA from PH(i mod 6), PHA_N from PH(i+3), PHB from PH(i+1) and PHB_N from PH(i+4), and its controls from the pulses of its neighbours as in the chain bench (doc/chain.rst). Inside the block the pulse of stage i is the net s(i) with its complement s(i)_n. The spare cells are spare_esw, spare_hsw0, spare_hsw1, spare_flatch, spare_tgsel, spare_and2s and spare_or2p.
+count1 to count4 form the counter. count1 is an adi_tff_x2, the others adi_tff_x1. count1 is clocked by the block's CK1, CK1_N, CK2 and CK2_N, and each later stage takes Q, Q_N, QB and QB_N of the one before as CK1, CK1_N, CK2 and CK2_N. chain0 to chain15 form the chain. Stage i takes PHA from PH(i mod 6), PHA_N from PH(i+3), PHB from PH(i+1) and PHB_N from PH(i+4), and its controls from the pulses of its neighbours as in the chain bench (doc/chain.rst). Inside the block the pulse of stage i is the net s(i) with its complement s(i)_n. The spare cells are spare_esw, spare_hsw0, spare_hsw1, spare_flatch, spare_tgsel, spare_and2s and spare_or2p.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The spare cells are fixed on the top double row, 4.80, 24.96, 45.12, 65.28, 79.6
    * - 98.28
      - spare_esw, spare_hsw0, spare_hsw1, spare_flatch, spare_tgsel, spare_and2s, spare_or2p
    * - 68.04 to 90.72
-     - count3, count4, count2 and count1, one a row
+     - count3, count4, count1 and count2, one a row
    * - 45.36 to 60.48
      - fill only
    * - 0 to 37.80
@@ -124,19 +124,19 @@ The figures were printed by ``make block`` (build/block/flow.log) and by signoff
    * - Figure
      - Value
    * - instances
-     - 27 library cells and 620 fill cells
+     - 27 library cells and 676 fill cells
    * - core area
      - 12802 um2
    * - utilisation
-     - 36.3% of it library cells
+     - 29.1% of it library cells
    * - signal wire
-     - 6374 um (3301 on Metal2, 2645 on Metal3, 427 on Metal4) and 647 vias
+     - 6475 um (2547 on Metal2, 3232 on Metal3, 670 on Metal4, 24 on Metal5) and 702 vias
    * - via stacks taken out
-     - 24
+     - 20
    * - detailed routing
-     - 4 iterations, leaving 139, 10, 16 and 0 violations
+     - 4 iterations, leaving 69, 1, 2 and 0 violations
    * - run time
-     - 81 s wall and 77 s CPU on one thread for ``make block``, of which 62 s pin access and 16 s detailed routing
+     - 89 s wall and 88 s CPU on one thread for ``make block``, of which 75 s pin access
    * - run time of the routed check
      - 22 s wall
    * - DRC, kit deck
@@ -144,9 +144,9 @@ The figures were printed by ``make block`` (build/block/flow.log) and by signoff
    * - LVS
      - 532 devices match
    * - antennas, ``check_antennas`` on the database
-     - two pins, chain0/RST on CHAIN_RST and chain0/RST_N on CHAIN_RST_N, at cumulative area ratios of 213 and 206 on Metal4 against 200, found on the block before the selector and the pairs joined the spare row and not run again since
+     - one pin, chain0/L2 on H2, at cumulative area ratios of 231.8 on Metal3 and 268.6 on Metal4 against 200, from ``check_antennas`` run by hand on build/block/adi_block.odb
 
-A second run with the same seed writes the same DEF, which tests/block.test checks. The antenna excess is not repaired. The kit's repair puts a diode cell on a net, which the flow allows on no net of a library cell, and ``repair_antennas -jumper_only`` found no jumper for either.
+A second run with the same seed writes the same DEF, which tests/block.test checks. The antenna excess is not repaired. The kit's repair puts a diode cell on a net, which the flow allows on no net of a library cell. On earlier placements of the block the excess fell on chain0/RST and chain0/RST_N instead, and ``repair_antennas -jumper_only`` found no jumper for those.
 
 .. image:: block/adi_block.png
    :alt: the routed block, drawn from build/block/adi_block.gds
