@@ -19,6 +19,14 @@ namespace eval adi::counter {
     # the options of the flip-flop bench, with KLU, which halves the time
     # of a run of four stages and gives the same energies
     variable options {klu reltol=1e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-18}
+
+    # yield sample: the plain counter at 1 ns edges and one step an edge,
+    # at the loosest tolerances tried; half and a quarter of the step read
+    # the same states
+    variable yield_cells {adi_tff_x1 adi_tff_x1 adi_tff_x1 adi_tff_x1}
+    variable yield_unit 1e-9
+    variable yield_steps 1
+    variable yield_options {klu method=gear reltol=1e-2 abstol=1e-10 vntol=1e-4 chgtol=1e-14}
 }
 
 proc adi::counter::fail {message} {
@@ -71,12 +79,15 @@ proc adi::counter::rail {clock complement vdd unit end} {
 # quadrature clocks; extra lines go into the control block after the
 # measures
 #   setup: header, netlists and vdd, as adi::bench::setup returns them
-#   unit: edge time; step: largest time step
-proc adi::counter::deck {title setup cells unit step {extra {}}} {
+#   unit: edge time; step: largest time step; options: in place of the
+#   flip-flop bench's; netlist: lines ahead of the options
+proc adi::counter::deck {title setup cells unit step {extra {}} {options {}} {netlist {}}} {
     variable stages
     variable release
     variable sources
-    variable options
+    if {![llength $options]} {
+        set options $adi::counter::options
+    }
     if {[llength $cells] != $stages} {
         fail "[llength $cells] cells for $stages stages"
     }
@@ -122,7 +133,7 @@ proc adi::counter::deck {title setup cells unit step {extra {}}} {
     }
     set from [format %.6g [expr {[dict get $timeline from] * $unit}]]
     set to [format %.6g [expr {[dict get $timeline to] * $unit}]]
-    lappend lines ".option $options" ".control" "set wr_singlescale" \
+    lappend lines {*}$netlist ".option $options" ".control" "set wr_singlescale" \
         "tran [format %.6g [expr {$step / 4}]] [format %.6g $stop] 0 [format %.6g $step]" \
         "wrdata waves.txt [join $probes]" \
         "let p = -([join $power { + }])" "let p_vdd = -v(vdd)*i(vvdd)" \
@@ -250,4 +261,60 @@ proc adi::counter::result {folder output vdd unit} {
     set times [lmap edge [dict get [timeline] samples] {expr {$edge * $unit}}]
     set words [states $rows $vdd $times]
     return [dict create e [dict get $values e] e_vdd [dict get $values e_vdd] states $words]
+}
+
+# crossing: the time of the last crossing of a column of rows through a
+# level, empty where it never crosses
+proc adi::counter::crossing {rows column level} {
+    set result ""
+    set last ""
+    foreach row $rows {
+        set v [lindex $row $column]
+        if {$last ne "" && ($v - $level) * ([lindex $last $column] - $level) < 0} {
+            set t0 [lindex $last 0]
+            set v0 [lindex $last $column]
+            set result [expr {$t0 + ([lindex $row 0] - $t0) * ($level - $v0) / ($v - $v0)}]
+        }
+        set last $row
+    }
+    return $result
+}
+
+# all_states: 1 where the words step down through every state one step at
+# a time, else 0; a short or garbled list fails
+proc adi::counter::all_states {words} {
+    return [expr {[llength [order $words down]] == 0}]
+}
+
+# yield_deck: one yield sample of the plain counter; the operating point
+# starts from the reset state, because from the stuck state KLU reported
+# a singular matrix in gmin stepping for some mismatch samples
+proc adi::counter::yield_deck {title setup {extra {}}} {
+    variable yield_cells
+    variable yield_unit
+    variable yield_steps
+    variable yield_options
+    variable stages
+    set vdd [dict get $setup vdd]
+    set nodes {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend nodes "v(q$k)=0" "v(q${k}_n)=$vdd" "v(qb$k)=0" "v(qb${k}_n)=$vdd"
+    }
+    return [deck $title $setup $yield_cells $yield_unit [expr {$yield_unit / $yield_steps}] $extra $yield_options \
+        [list ".nodeset [join $nodes]"]]
+}
+
+# yield_result: all_states, the last state and the first fault, the loss
+# per count and the time of stage 4's last 50% crossing (empty if none)
+proc adi::counter::yield_result {folder output vdd} {
+    variable yield_unit
+    variable counts
+    variable stages
+    set result [result $folder $output $vdd $yield_unit]
+    set words [dict get $result states]
+    set faults [order $words down]
+    set rows [adi::ngspice::table [file join $folder waves.txt] [expr {1 + 2 * $stages}]]
+    return [dict create all_states [expr {[llength $faults] == 0}] state [lindex $words end] \
+        fault [lindex $faults 0] loss [expr {[dict get $result e] / $counts}] \
+        crossing [crossing $rows [expr {2 * $stages - 1}] [expr {$vdd / 2.0}]]]
 }
