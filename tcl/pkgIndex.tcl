@@ -13,5 +13,6 @@ package ifneeded adi 0.1 [list apply {{dir} {
     source [file join $dir bench.tcl]
     source [file join $dir loop.tcl]
     source [file join $dir pareto.tcl]
+    source [file join $dir mc.tcl]
     package provide adi 0.1
 }} $dir]
