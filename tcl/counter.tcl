@@ -80,8 +80,8 @@ proc adi::counter::rail {clock complement vdd unit end} {
 # measures
 #   setup: header, netlists and vdd, as adi::bench::setup returns them
 #   unit: edge time; step: largest time step; options: in place of the
-#   flip-flop bench's; netlist: lines ahead of the options
-proc adi::counter::deck {title setup cells unit step {extra {}} {options {}} {netlist {}}} {
+#   flip-flop bench's
+proc adi::counter::deck {title setup cells unit step {extra {}} {options {}}} {
     variable stages
     variable release
     variable sources
@@ -140,7 +140,7 @@ proc adi::counter::deck {title setup cells unit step {extra {}} {options {}} {ne
     }
     set from [format %.6g [expr {[dict get $timeline from] * $unit}]]
     set to [format %.6g [expr {[dict get $timeline to] * $unit}]]
-    lappend lines {*}$netlist ".option $options" ".control" "set wr_singlescale" \
+    lappend lines ".option $options" ".control" "set wr_singlescale" \
         "tran [format %.6g [expr {$step / 4}]] [format %.6g $stop] 0 [format %.6g $step]" \
         "wrdata waves.txt [join $probes]" \
         "let p = -([join $power { + }])" "let p_vdd = -v(vdd)*i(vvdd)" \
@@ -293,22 +293,13 @@ proc adi::counter::all_states {words} {
     return [expr {[llength [order $words down]] == 0}]
 }
 
-# yield_deck: one yield sample of the plain counter; the operating point
-# starts from the reset state, because from the stuck state KLU reported
-# a singular matrix in gmin stepping for some mismatch samples
+# yield_deck: one yield sample of the plain counter
 proc adi::counter::yield_deck {title setup {extra {}}} {
     variable yield_cells
     variable yield_unit
     variable yield_steps
     variable yield_options
-    variable stages
-    set vdd [dict get $setup vdd]
-    set nodes {}
-    for {set k 1} {$k <= $stages} {incr k} {
-        lappend nodes "v(q$k)=0" "v(q${k}_n)=$vdd" "v(qb$k)=0" "v(qb${k}_n)=$vdd"
-    }
-    return [deck $title $setup $yield_cells $yield_unit [expr {$yield_unit / $yield_steps}] $extra $yield_options \
-        [list ".nodeset [join $nodes]"]]
+    return [deck $title $setup $yield_cells $yield_unit [expr {$yield_unit / $yield_steps}] $extra $yield_options]
 }
 
 # yield_result: all_states, the last state and the first fault, the loss
