@@ -202,3 +202,33 @@ The rows carry the numbers of the review of the counter, loop, cell and block wo
      - high
      - The lock was copied into the project first, and adi:spec:counter_order stood in signoff/pending with that reason until benches/counter_energy.tcl and adi_tff_x2 existed. The stretch row's miss is the project's own row plan:figure:counter_energy_16ns.
      - The lock and spec checks of ``signoff run signoff/adi.toml`` in ``.ci/run``: lock passes on the copied file, and the spec check judges counter_order at both corners from the counter_energy bench.
+
+Monte Carlo
+-----------
+
+The three rows carry the numbers of the review of the counter, loop, cell and block work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A yield bench that prints only all_states prints 1 in all 50 samples of a working counter, since delvto_mm of the lv nFET is 3.9 mV. signoff refuses a sampled row whose samples all print the same, so counter_yield would fail exactly when the design is good.
+     - high
+     - The counter4 bench prints loss_fj, the loss per count, and last_crossing_ns, the time of stage 4's last crossing of half the supply, beside all_states (doc/mc.rst, Yield sample).
+     - Spec row counter_yield. ``signoff sim signoff/adi.toml counter4 --samples 3`` printed all_states 1 in all three samples, loss_fj from 149.37 to 149.96 and last_crossing_ns from 138.81 to 138.83, and met the row.
+   * - 21
+     - A Monte Carlo built before the flip-flop's redraw writes a second deck writer and measures the yield on a drawing that is then replaced.
+     - medium
+     - The Monte Carlo follows the flat drawing of adi_tff_x1 and the counter_energy bench. counter4 and the counter part of loop/mc.tcl write their deck through adi::counter::yield_deck, which calls adi::counter::deck of the counter page, on the RC netlists of the flat drawing.
+     - The 200-sample run of doc/mc.rst (Results), on the RC netlists of the flat drawing, and ``tests/mc.test`` (mc-result-stopped), which reads a counter sample through adi::counter::yield_result. The order of the routed block against the selector cells is not covered here.
+   * - 22
+     - A yield sample allowed 60 s fills 25 of the 30 sign-off minutes on two cores, against the 15 s of one core that the plan gives a sample.
+     - medium
+     - The sample is held to 15 s of one core by its step and tolerances (doc/mc.rst, Yield sample), and a sample over that stands in signoff/pending as plan:budget:counter4 with its time.
+     - The 200-sample run of doc/mc.rst (Yield sample, Results). A counter sample took 11.9 s of one core on average and 11.5 s at the median, and 11 of the 200 took more than 15 s, up to 16.9 s, on a host of eight cores at a load average near 7. plan:budget:counter4 in signoff/pending carries these times. The time of ``.ci/run`` on two cores is not measured here.

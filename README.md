@@ -27,6 +27,7 @@ Each cell has a layout source (layout/), a hand-written schematic (cdl/), LEF (l
 | doc/chain.rst | the six-phase chain bench and its results |
 | doc/counter.rst | the four-bit ripple counter, its deck writer, the counter_energy bench and the loss per count |
 | doc/loop.rst | the sizing loop, its point lists, runs on one or several hosts, and the results of the sweep |
+| doc/mc.rst | the Monte Carlo (loop/mc.tcl), its mismatch sources, the counter4 yield bench and the results of 200 samples |
 | doc/block.rst | the routed block, its flow and its figures |
 | doc/design_review.rst | the findings of the review of the plan and what covers each |
 | doc/cells/ | datasheets, made by `make datasheets` from the last signoff run |
@@ -40,14 +41,14 @@ make
 make test
 ```
 
-`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with wire resistance and capacitance by `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make block` places and routes the block of doc/block.rst into build/block. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. It fails when a test fails or when `signoff run` exits with a status other than 0. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs, runs the loop's smoke run and the sign-off of its end points (`make loop-smoke loop-ends`) and then runs `make test`. The full sweep of the sizing loop is `make loop JOBS=N`, with N workers, and is not run by CI.
+`make` draws every cell, writes its GDS, LEF and Magic view into build/, extracts it with wire resistance and capacitance by `signoff extract` and characterises it at both corners into build/lib and build/verilog. `make block` places and routes the block of doc/block.rst into build/block. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones. `make test` builds all of that, runs the unit tests under tests/, runs `signoff run signoff/adi.toml` whole, prints signoff/pending and ends with a line of the form 'tests: N passed, N failed'. It fails when a test fails or when `signoff run` exits with a status other than 0. Failing test cases that are kept in are listed with their reason in tests/misses and do not fail the run. CI runs `.ci/run`, which installs the Debian packages it needs, runs the loop's smoke run and the sign-off of its end points (`make loop-smoke loop-ends`) and then runs `make test`. The full sweep of the sizing loop is `make loop JOBS=N`, with N workers, and is not run by CI. Nor is the Monte Carlo, `tclsh loop/mc.tcl run -samples N -jobs N`. Under `signoff run` the yield row counter_yield is judged on signoff's own mismatch samples of the counter4 bench.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Magic with the kit's ihp-sg13g2.magicrc | layout from the layout sources, GDS and LEF |
-| ngspice with the kit's compiled models | characterisation and the energy bench |
+| ngspice with the kit's compiled models | characterisation, the benches and the Monte Carlo (loop/mc.tcl) |
 | KLayout's Python module, named by PYTHON_EXE | layout measurements in the tests |
 | tclsh with tcllib (tcltest, json, csv) | the `adi` package and the tests |
 | GNU parallel (Debian's parallel) | the loop's smoke run, and its points on several hosts |
@@ -61,8 +62,8 @@ The kit is taken from PDK_ROOT (default /opt/pdk). `signoff` is the sign-off of 
 
 | Folder | Holds |
 |---|---|
-| tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe, LEF reader and the router's view of a cell, corners, ngspice sessions, energy references, Liberty reader and writer, loop points and the Pareto pick |
-| loop/ | the sizing loop, its point lists, its layout procedure and the generator of its figures |
+| tcl/ | the `adi` package: sizing records, template and placement procedures, layout probe, LEF reader and the router's view of a cell, corners, ngspice sessions, energy references, Liberty reader and writer, loop points, the Pareto pick and the Monte Carlo |
+| loop/ | the sizing loop, its point lists, its layout procedure, the generator of its figures and the Monte Carlo (loop/mc.tcl) |
 | char/ | the characteriser and the specify generator |
 | benches/ | the sign-off benches |
 | block/ | the routed block: netlist, settings, OpenROAD flow, GDS and picture scripts |
