@@ -268,4 +268,36 @@ test mc-draws-missing {an output without a device's offset fails} {
     refusal {adi::mc::draws "@n.xbank.x0.nsg13_lv_nmos\[delvto\] = 1e-3" kit xbank [lrange $bank 0 1]}
 } {adi: mc: no offset of x1 in ngspice's output}
 
+# the report of a run from its result files, one sample a miss
+proc write_result {out part seed values} {
+    global kit
+    set folder [file join $out $part seed_$seed]
+    file mkdir $folder
+    set handle [open [file join $folder result.txt] w]
+    puts -nonewline $handle [string map [list PART $part SEED $seed LIBRARY $kit {*}$values] [case_text mc_result.txt]]
+    close $handle
+}
+proc report {out} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root loop mc.tcl] report -samples 2 -out $out 2>@1} output]
+    list $status $output
+}
+set run [file join $work run]
+foreach {seed values} {
+    1 {ALL 1 STATE 1111 FAULT {} LOSS 1.49e-13 DRAW 0.01}
+    2 {ALL 0 STATE 0011 FAULT {state 14 is 0011 after 0011, not one step down} LOSS 1.50e-13 DRAW -0.01}
+} {
+    write_result $run counter $seed $values
+    write_result $run switch $seed [dict replace $values LOSS 4.4e-16]
+}
+test mc-report-miss {the report names the miss with its seed and state, and the run fails the bar} {
+    lassign [report $run] status output
+    list $status [lsearch -inline [split $output \n] miss:*] [lsearch -inline [split $output \n] yield:*]
+} {1 {miss: seed 2 stopped at 0011: state 14 is 0011 after 0011, not one step down} {yield: 1 of 2, 0.5000, 95% Wilson interval 0.0945 to 0.9055, misses the bar of 0.95}}
+test mc-report-lost {a sample that left no result fails the report by name} {
+    file delete [file join $run switch seed_2 result.txt]
+    lassign [report $run] status output
+    list $status [lindex [split $output \n] 0]
+} {1 {adi: mc: 1 samples lost, 0 failed: switch seed 2 (no result)}}
+
 cleanupTests
