@@ -218,6 +218,8 @@ tests/mc.test holds the Monte Carlo's cases. Its samples are twenty lv nFETs of 
      - the kit's library gives the kit source, a library nokit with only the kit's nominal section the own offsets, and a missing library fails
    * - mc-all-states-right, -skip, -repeat, -up, -stop14, -short
      - all_states is 1 for a counter that steps down through every state, 0 for one that skips, repeats, counts up or stops after fourteen states, and fourteen states alone fail
+   * - mc-crossing-rising, -last, -through, -touch
+     - the last crossing of half the supply between two rows, the later of a rise and a fall, a row on the level between rows on both sides, and none for a row that only touches the level
    * - mc-result-stopped, mc-result-truncated-output, mc-result-truncated-waves
      - a stopped counter reads 0 with its last state and first fault, and ngspice's output cut before the VDD energy or a waveform file cut before the last sample fails
    * - mc-yield-48, -47, -50

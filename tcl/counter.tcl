@@ -271,16 +271,22 @@ proc adi::counter::result {folder output vdd unit} {
 }
 
 # crossing: the time of the last crossing of a column of rows through a
-# level, empty where it never crosses
+# level, empty where it never crosses; a row on the level is a crossing
+# only where the rows around it lie on both sides
 proc adi::counter::crossing {rows column level} {
     set result ""
+    set side 0
     set last ""
     foreach row $rows {
         set v [lindex $row $column]
-        if {$last ne "" && ($v - $level) * ([lindex $last $column] - $level) < 0} {
+        set sign [expr {$v > $level ? 1 : ($v < $level ? -1 : 0)}]
+        if {$sign != 0 && $side != 0 && $sign != $side} {
             set t0 [lindex $last 0]
             set v0 [lindex $last $column]
-            set result [expr {$t0 + ([lindex $row 0] - $t0) * ($level - $v0) / ($v - $v0)}]
+            set result [expr {$v0 == $level ? $t0 : $t0 + ([lindex $row 0] - $t0) * ($level - $v0) / ($v - $v0)}]
+        }
+        if {$sign != 0} {
+            set side $sign
         }
         set last $row
     }

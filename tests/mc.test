@@ -216,6 +216,20 @@ test mc-result-truncated-waves {a waveform file cut before the last sample fails
     refusal {adi::counter::yield_result $folder [case_text counter_output.txt] 1.2}
 } {adi: counter: no samples around 1.445e-07 s}
 
+# last crossing of a level
+test mc-crossing-rising {a rising crossing between two rows} {
+    adi::counter::crossing {{0 0.0} {1 1.2}} 1 0.6
+} 0.5
+test mc-crossing-last {of a rise and a fall the later is taken} {
+    adi::counter::crossing {{0 0.0} {1 1.2} {2 0.0}} 1 0.6
+} 1.5
+test mc-crossing-through {a row on the level between rows on both sides is the crossing} {
+    adi::counter::crossing {{0 0.0} {1 0.6} {2 1.2}} 1 0.6
+} 1
+test mc-crossing-touch {a row that touches the level without passing it is no crossing} {
+    adi::counter::crossing {{0 0.0} {1 0.6} {2 0.0}} 1 0.6
+} {}
+
 # yield of a sample list against the bar of 0.95
 proc sample_list {name} {
     lmap {seed value} [regexp -all -inline {\S+} [case_text $name]] {dict create seed $seed all_states $value}
