@@ -228,7 +228,7 @@ The three rows carry the numbers of the review of the counter, loop, cell and bl
      - The Monte Carlo follows the flat drawing of adi_tff_x1 and the counter_energy bench. counter4 and the counter part of loop/mc.tcl write their deck through adi::counter::yield_deck, which calls adi::counter::deck of the counter page, on the RC netlists of the flat drawing.
      - The 200-sample run of doc/mc.rst (Results), on the RC netlists of the flat drawing, and ``tests/mc.test`` (mc-result-stopped), which reads a counter sample through adi::counter::yield_result. The order of the routed block against the selector cells is not covered here.
    * - 22
-     - A yield sample allowed 60 s fills 25 of the 30 sign-off minutes on two cores, against the 15 s of one core that the plan gives a sample.
+     - A yield sample allowed 60 s fills 25 of the 30 sign-off minutes on two cores, against the 15 s of one core that the plan's budgets (CI and budgets) allow a sample.
      - medium
-     - The sample is held to 15 s of one core by its step and tolerances (doc/mc.rst, Yield sample), and a sample over that stands in signoff/pending as plan:budget:counter4 with its time.
+     - The step and tolerances of the sample were chosen for 15 s of one core (doc/mc.rst, Yield sample), and while samples take longer their times stand in signoff/pending as plan:budget:counter4.
      - The 200-sample run of doc/mc.rst (Yield sample, Results). A counter sample took 11.9 s of one core on average and 11.5 s at the median, and 11 of the 200 took more than 15 s, up to 16.9 s, on a host of eight cores at a load average near 7. plan:budget:counter4 in signoff/pending carries these times. The time of ``.ci/run`` on two cores is not measured here.
