@@ -221,7 +221,7 @@ The three rows carry the numbers of the review of the counter, loop, cell and bl
      - A yield bench that prints only all_states prints 1 in all 50 samples of a working counter, since delvto_mm of the lv nFET is 3.9 mV. signoff refuses a sampled row whose samples all print the same, so counter_yield would fail exactly when the design is good.
      - high
      - The counter4 bench prints loss_fj, the loss per count, and last_crossing_ns, the time of stage 4's last crossing of half the supply, beside all_states (doc/mc.rst, Yield sample).
-     - Spec row counter_yield. ``signoff sim signoff/adi.toml counter4 --samples 3`` printed all_states 1 in all three samples, loss_fj from 149.37 to 149.96 and last_crossing_ns from 138.81 to 138.83, and met the row. In ``signoff run signoff/adi.toml --only spec -j 4`` all 50 samples printed all_states 1, loss_fj from 148.19 to 150.24 and last_crossing_ns from 138.785 to 138.857, and counter_yield was met with a mean of 1.
+     - Spec row counter_yield. ``signoff sim signoff/adi.toml counter4 --samples 3`` printed all_states 1 in all three samples, loss_fj from 149.37 to 149.96 and last_crossing_ns from 138.81 to 138.83, and met the row. In ``signoff run signoff/adi.toml --only spec`` all 50 samples printed all_states 1, loss_fj from 148.19 to 150.24 and last_crossing_ns from 138.785 to 138.857, and counter_yield was met with a mean of 1. Without the pending row of counter_yield the spec check was OPEN, with only the rows of tgsel_energy and block_waves failing, which the pending list carries.
    * - 21
      - A Monte Carlo built before the flip-flop's redraw writes a second deck writer and measures the yield on a drawing that is then replaced.
      - medium
