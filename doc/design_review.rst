@@ -206,4 +206,29 @@ The rows carry the numbers of the review of the counter, loop, cell and block wo
      - Yield sample time: a 60 s allowance a sample contradicts the plan's 15 s and fills 25 of the 30 sign-off minutes with two cores, and the two-core time of CI was first to be measured only at the end.
      - medium
      - 15 s a sample, or a budget row in signoff/pending with the time, and the two-core time of ``.ci/run`` measured once the flat flip-flop and the counter bench were in.
-     - The rows plan:budget:characteriser and plan:budget:counter_energy in signoff/pending give the measured times. ``.ci/run`` on a clean clone of commit d068148 (the flat flip-flop, adi_tff_x2 and counter_energy), pinned to two cores by ``taskset -c 0,1`` with an empty HOME, passed in 2340 s, 39 minutes, while other jobs ran on the other six cores.
+     - The rows plan:budget:characteriser and plan:budget:counter_energy in signoff/pending give the measured times. ``.ci/run`` on a clean clone of commit d068148 (the flat flip-flop, adi_tff_x2 and counter_energy), pinned to two cores by ``taskset -c 0,1`` with an empty HOME, passed in 2340 s, 39 minutes, while other jobs ran on the other six cores. The 200-sample run of doc/mc.rst (Yield sample, Results). A counter sample took 11.9 s of one core on average and 11.5 s at the median, and 11 of the 200 took more than 15 s, up to 16.9 s, on a host of eight cores at a load average near 7. plan:budget:counter4 in signoff/pending carries these times. The time of ``.ci/run`` on two cores is not measured here.
+
+Monte Carlo
+-----------
+
+The two rows carry the numbers of the review of the counter, loop, cell and block work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A yield bench that prints only all_states prints 1 in all 50 samples of a working counter, since delvto_mm of the lv nFET is 3.9 mV. signoff refuses a sampled row whose samples all print the same, so counter_yield would fail exactly when the design is good.
+     - high
+     - The counter4 bench prints loss_fj, the loss per count, and last_crossing_ns, the time of stage 4's last crossing of half the supply, beside all_states (doc/mc.rst, Yield sample).
+     - Spec row counter_yield. ``signoff sim signoff/adi.toml counter4 --samples 3`` printed all_states 1 in all three samples, loss_fj from 149.37 to 149.96 and last_crossing_ns from 138.81 to 138.83, and met the row. In ``signoff run signoff/adi.toml --only spec`` all 50 samples printed all_states 1, loss_fj from 148.19 to 150.24 and last_crossing_ns from 138.785 to 138.857, and counter_yield was met with a mean of 1. Without the pending row of counter_yield the spec check was OPEN, with only the rows of tgsel_energy and block_waves failing, which the pending list carries.
+   * - 21
+     - A Monte Carlo built before the flip-flop's redraw writes a second deck writer and measures the yield on a drawing that is then replaced.
+     - medium
+     - The Monte Carlo follows the flat drawing of adi_tff_x1 and the counter_energy bench. counter4 and the counter part of loop/mc.tcl write their deck through adi::counter::yield_deck, which calls adi::counter::deck of the counter page, on the RC netlists of the flat drawing.
+     - The 200-sample run of doc/mc.rst (Results), on the RC netlists of the flat drawing, and ``tests/mc.test`` (mc-result-stopped), which reads a counter sample through adi::counter::yield_result. The order of the routed block against the selector cells is not covered here.
