@@ -233,4 +233,4 @@ tests/mc.test holds the Monte Carlo's cases. Its samples are twenty lv nFETs of 
    * - mc-report-miss, mc-report-lost
      - the report of two hand-written samples, one stopped at 0011, names that miss with its seed, state and fault, gives 1 of 2 with the Wilson interval 0.0945 to 0.9055 and exits 1, and the report fails by name when a sample left no result
 
-The planted fault mc_identical_samples (tests/faults/mc_identical_samples.patch) writes seed 1 into every sample's header. The faults check of ``signoff run`` applies it to a copy and runs ``tclsh loop/check.tcl tests/mc.test``, which must fail at mc-draw-differ. On a copy with the patch applied, mc-header-kit, mc-draw-differ, mc-spread-kit, mc-own-differ and mc-spread-own failed.
+The planted fault mc_identical_samples (tests/faults/mc_identical_samples.patch) writes seed 1 into every sample's header. The faults check of ``signoff run`` applies it to a copy and runs ``tclsh loop/check.tcl tests/mc.test``, which must fail at mc-draw-differ. On a copy with the patch applied, mc-header-kit, mc-draw-differ, mc-spread-kit, mc-own-differ and mc-spread-own failed. ``signoff run signoff/adi.toml --only faults -j 3`` passed all three faults in 2655 s, and for this one reported that the command exited with 1 and printed mc-draw-differ.
