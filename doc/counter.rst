@@ -1,7 +1,7 @@
 Ripple counter
 ==============
 
-The four-bit ripple counter is four toggle flip-flops in a line. Stage 1 takes the dual-rail quadrature clocks, and each later stage takes its CK1 pair from Q of the stage before and its CK2 pair from QB. RST and RST_N are common to all stages. The cell of each stage is a parameter of the deck writer (adi::counter::deck in tcl/counter.tcl), so the plain counter of four adi_tff_x1 and the tapered counter with adi_tff_x2 first are one deck. The counter_energy bench runs both, and the counter4 yield bench is to reuse the same writer at one edge time.
+The four-bit ripple counter is four toggle flip-flops in a line. Stage 1 takes the dual-rail quadrature clocks, and each later stage takes its CK1 pair from Q of the stage before and its CK2 pair from QB. RST and RST_N are common to all stages. The cell of each stage is a parameter of the deck writer (adi::counter::deck in tcl/counter.tcl), so the plain counter of four adi_tff_x1 and the tapered counter with adi_tff_x2 first are one deck. The counter_energy bench runs both, and the counter4 yield bench uses the same writer at one edge time with its own tolerances (doc/mc.rst).
 
 .. list-table::
    :header-rows: 1
