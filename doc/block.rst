@@ -138,7 +138,7 @@ The figures were printed by ``make block`` (build/block/flow.log) and by signoff
    * - run time
      - 89 s wall and 88 s CPU on one thread for ``make block``, of which 75 s pin access
    * - run time of the routed check
-     - 22 s wall
+     - 32 s wall, in the ``.ci/run`` of commit 14fa098 on six cores
    * - DRC, kit deck
      - no violation
    * - LVS
