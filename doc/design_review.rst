@@ -206,7 +206,7 @@ The rows carry the numbers of the review of the counter, loop, cell and block wo
      - Yield sample time: a 60 s allowance a sample contradicts the plan's 15 s and fills 25 of the 30 sign-off minutes with two cores, and the two-core time of CI was first to be measured only at the end.
      - medium
      - 15 s a sample, or a budget row in signoff/pending with the time, and the two-core time of ``.ci/run`` measured once the flat flip-flop and the counter bench were in.
-     - The rows plan:budget:characteriser and plan:budget:counter_energy in signoff/pending give the measured times. ``.ci/run`` on a clean clone of commit d068148 (the flat flip-flop, adi_tff_x2 and counter_energy), pinned to two cores by ``taskset -c 0,1`` with an empty HOME, passed in 2340 s, 39 minutes, while other jobs ran on the other six cores. The 200-sample run of doc/mc.rst (Yield sample, Results). A counter sample took 11.9 s of one core on average and 11.5 s at the median, and 11 of the 200 took more than 15 s, up to 16.9 s, on a host of eight cores at a load average near 7. plan:budget:counter4 in signoff/pending carries these times. The time of ``.ci/run`` on two cores is not measured here.
+     - The rows plan:budget:characteriser and plan:budget:counter_energy in signoff/pending give the measured times. ``.ci/run`` on a clean clone of commit d068148 (the flat flip-flop, adi_tff_x2 and counter_energy), pinned to two cores by ``taskset -c 0,1`` with an empty HOME, passed in 2340 s, 39 minutes, while other jobs ran on the other six cores. With the selector cells, the pairs and the 50 counter4 samples in it, commit 14fa098 took 4190 s, 70 minutes, on two cores the same way, over the 60 minutes, which signoff/pending records as plan:budget:ci. The 200-sample run of doc/mc.rst (Yield sample, Results). A counter sample took 11.9 s of one core on average and 11.5 s at the median, and 11 of the 200 took more than 15 s, up to 16.9 s, on a host of eight cores at a load average near 7. plan:budget:counter4 in signoff/pending carries these times. The time of ``.ci/run`` on two cores is not measured here.
 
 Monte Carlo
 -----------
