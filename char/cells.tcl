@@ -61,19 +61,6 @@ set cells {
             QB_N {function !IQB}
         }
     }
-    adi_tff_x2 {
-        ports {CK1 CK1_N CK2 CK2_N RST RST_N Q Q_N QB QB_N VDD VSS}
-        pairs {CK1 CK1_N CK2 CK2_N RST RST_N}
-        toggle {clock CK1 select CK2 reset RST}
-        axes {{0.05 1.5 10} {0.001 0.01 0.1}}
-        leakage {{RST 1} {} {CK1 1} {CK1 1 CK2 1} {CK2 1}}
-        outputs {
-            Q {function IQ}
-            Q_N {function !IQ}
-            QB {function IQB}
-            QB_N {function !IQB}
-        }
-    }
     adi_tgsel_x2 {
         ports {PH PH_N CN CN_N CP CP_N Y Y_N VDD VSS}
         pairs {PH PH_N CN CN_N CP CP_N}
@@ -128,3 +115,6 @@ set loads $library_loads
 # its transition is 20 to 80% of the way from its start to the pull
 set disable_pull 10e3
 set disable_share 0.1
+
+# adi_tff_x2 differs from adi_tff_x1 only in the width of S1 to S4
+dict set cells adi_tff_x2 [dict get $cells adi_tff_x1]

@@ -122,17 +122,7 @@ proc adi::mc::devices {path cell} {
         if {![regexp -nocase {^[xm]} [lindex $words 0]] || $model eq ""} {
             continue
         }
-        set size [dict create m 1]
-        foreach word [lrange $words 6 end] {
-            if {[regexp -nocase {^(w|l|m)=(\S+)$} $word -> key value]} {
-                dict set size [string tolower $key] [number $value]
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $size $key]} {
-                fail "no $key= on device [lindex $words 0] of $cell"
-            }
-        }
+        set size [size $words "[lindex $words 0] of $cell"]
         lappend result [dict create name [string tolower [lindex $words 0]] model $model {*}$size]
     }
     if {$found != 1} {
@@ -142,6 +132,22 @@ proc adi::mc::devices {path cell} {
         fail "no lv device in $cell of $path"
     }
     return $result
+}
+
+# size: m, w and l of a device line's words, each w and l present
+proc adi::mc::size {words device} {
+    set size [dict create m 1]
+    foreach word [lrange $words 6 end] {
+        if {[regexp -nocase {^(w|l|m)=(\S+)$} $word -> key value]} {
+            dict set size [string tolower $key] [number $value]
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $size $key]} {
+            fail "no $key= on device $device"
+        }
+    }
+    return $size
 }
 
 # offsets: a netlist with the own offsets on every lv device, a voltage
@@ -165,17 +171,7 @@ proc adi::mc::offsets {text} {
             continue
         }
         lassign $words name drain gate source bulk model
-        set size [dict create m 1]
-        foreach word [lrange $words 6 end] {
-            if {[regexp -nocase {^(w|l|m)=(\S+)$} $word -> key value]} {
-                dict set size [string tolower $key] [number $value]
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $size $key]} {
-                fail "no $key= on device $name"
-            }
-        }
+        set size [size $words $name]
         set w [dict get $size w]
         set root [format %.6g [expr {sqrt([dict get $size m] * $w * [dict get $size l] * 1e12)}]]
         set parameters {}
