@@ -150,7 +150,7 @@ The nets of each half are its input, output, nFET gate and pFET gate, ``{lower {
 Cells as built
 --------------
 
-The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. Along a signal net the resistance of that netlist from the port to any device terminal was at most 76 Ohm (CK2_N of the first drawing of adi_tff_x1, eighteen abutted parts), small against the switches' kilohms. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. These two figures were taken before the flat flip-flops, adi_tgsel_x2, adi_and2s_x1 and adi_or2p_x1 were drawn and have not been measured again. The RC netlists of the pairs hold single resistors of up to 1.8 kOhm (adi_and2s_x1) and 6.9 kOhm (adi_or2p_x1), whose parallel paths have not been measured. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
+The figures below were measured by tests/placement.test and by ``signoff run signoff/adi.toml`` (lvs and pex) on the layouts that ``make cells`` builds. Wiring is the sum of the capacitors in the RC netlist of ``signoff extract``. The size, area, wiring and GatPoly space of adi_esw_x4 were measured on its record of gamma 1, built by ``make`` and extracted by ``signoff extract signoff/adi.toml adi_esw_x4`` at commit "Block pattern row pending while its bench on the final block runs past its time". Along a signal net the resistance of that netlist from the port to any device terminal was at most 76 Ohm (CK2_N of the first drawing of adi_tff_x1, eighteen abutted parts), small against the switches' kilohms. Single resistors reach 5.4 kOhm, each in parallel with a path of a few tens of Ohm. These two figures were taken before the flat flip-flops, adi_tgsel_x2, adi_and2s_x1 and adi_or2p_x1 were drawn and have not been measured again. The RC netlists of the pairs hold single resistors of up to 1.8 kOhm (adi_and2s_x1) and 6.9 kOhm (adi_or2p_x1), whose parallel paths have not been measured. On VDD and VSS the paths through the wells and the substrate to the device bodies reach hundreds of megaohms and carry no current but leakage.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +177,11 @@ The figures below were measured by tests/placement.test and by ``signoff run sig
      - 14.14
      - 0.38
    * - adi_esw_x4
-     - w_n 2.72, gamma 1.5, fingers 8, spacing 2
-     - 8 of 0.34, 12 of 0.34
-     - 9.12 by 7.56
-     - 68.95
-     - 25.77
+     - w_n 2.72, gamma 1, fingers 8, spacing 2
+     - 8 of 0.34, 8 of 0.34
+     - 7.20 by 7.56
+     - 54.43
+     - 20.45
      - 0.38
    * - adi_hsw0_x1
      - w_n 0.34, gamma 1, fingers 1, spacing 2

@@ -10,7 +10,7 @@ Each cell is drawn by Tcl procedures in Magic from a sizing record, and the kit'
 |---|---|---|---|
 | adi_esw_x1 | 4 | electroid switch, Y = A and Y_N = A_N while C = 1, else both float | 3.84 by 7.56 |
 | adi_esw_x2 | 4 | adi_esw_x1 at twice the nFET width | 6.24 by 7.56 |
-| adi_esw_x4 | 4 | adi_esw_x1 at four times the nFET width | 9.12 by 7.56 |
+| adi_esw_x4 | 4 | adi_esw_x1 at four times the nFET width | 7.20 by 7.56 |
 | adi_hsw0_x1 | 2 | half switch to logic 0, Y to VSS and Y_N to VDD while C = 1 | 3.84 by 7.56 |
 | adi_hsw1_x1 | 2 | half switch to logic 1, Y to VDD and Y_N to VSS while C = 1 | 3.84 by 7.56 |
 | adi_flatch_x1 | 8 | floating latch on Y and Y_N, held while D1 = 0 and D2 = 0 | 5.28 by 7.56 |
