@@ -85,14 +85,14 @@ In an enable edge of adi_and2s_x1 through C1 with C2 at 1, M and Y are one node,
 Toggle flip-flop
 ----------------
 
-adi_tff_x1 and adi_tff_x2 have a statetable of CK1 and CK2 with the state variables IQ and IQB, which Q and QB follow and Q_N and QB_N invert. While CK2 is 0 the next IQ is CK1 XOR IQB, and while CK2 is 1 the next IQB is CK1 XOR IQ. RST is a power-up clear, released while CK1 is 0, and stays out of the statetable and the arcs. Asserted while CK1 is 1 it fights a closed switch, and in some states with CK1 at 0 it fights one until a select node falls, so it is no clear that timing could use. The Verilog model clears on RST, the tff_toggle bench checks the reset, and signoff's logic check starts the cell at Q = QB = 0 (start) and drives the clocks through two output periods forward and two backward (vectors). Each output has a rising_edge and a falling_edge arc from CK1. With CK2 lagging CK1 the rising edge moves Q and Q_N and the falling edge moves QB and QB_N. With CK2 leading, the cell runs backwards and the other two arcs are used. Each arc is simulated from a start in which the clock edge moves its output one way and from one in which it moves it the other way, with CK2 held at the level that passes that output and RST at 0. The outputs are held at the start's levels by a 1 S conductance, released when the clock edge starts, because the cell's operating point with RST at 0 is its stuck state. The Verilog model gives each arc as an edge-sensitive path whose data is CK1. The flip-flop's tables are 3 by 3, at slews of 0.05, 1.5 and 10 ns and loads of 0.001, 0.01 and 0.1 pF, with a template of their own. ``tclsh char/char.tcl run typ_1p20V_25C adi_tff_x1`` took 301 s of one core on the RC netlist of the flat drawing and 262 s on that of the first drawing, and the same for adi_esw_x1 on the full tables 62 s. adi_tff_x2 has the same tables and states. Both are over the 60 s a cell and corner may take, which signoff/pending records.
+adi_tff_x1 and adi_tff_x2 have a statetable of CK1 and CK2 with the state variables IQ and IQB, which Q and QB follow and Q_N and QB_N invert. While CK2 is 0 the next IQ is CK1 XOR IQB, and while CK2 is 1 the next IQB is CK1 XOR IQ. RST is a power-up clear, applied with the clocks held as the cell list states (Toggle flip-flop, Reset), and stays out of the statetable and the arcs. Asserted while CK1 is 1 it fights a closed switch, and in some states with CK1 at 0 it fights one until a select node falls, so it is no clear that timing could use. The Verilog model clears on RST, the tff_toggle bench checks the reset, and signoff's logic check starts the cell at Q = QB = 0 (start) and drives the clocks through two output periods forward and two backward (vectors). Each output has a rising_edge and a falling_edge arc from CK1. With CK2 lagging CK1 the rising edge moves Q and Q_N and the falling edge moves QB and QB_N. With CK2 leading, the cell runs backwards and the other two arcs are used. Each arc is simulated from a start in which the clock edge moves its output one way and from one in which it moves it the other way, with CK2 held at the level that passes that output and RST at 0. The outputs are held at the start's levels by a 1 S conductance, released when the clock edge starts, because the cell's operating point with RST at 0 is its stuck state. The Verilog model gives each arc as an edge-sensitive path whose data is CK1. The flip-flop's tables are 3 by 3, at slews of 0.05, 1.5 and 10 ns and loads of 0.001, 0.01 and 0.1 pF, with a template of their own. ``tclsh char/char.tcl run typ_1p20V_25C adi_tff_x1`` took 301 s of one core on the RC netlist of the flat drawing and 262 s on that of the first drawing, and the same for adi_esw_x1 on the full tables 62 s. adi_tff_x2 has the same tables and states. Both are over the 60 s a cell and corner may take, which signoff/pending records.
 
 The leakage is written for five states, in reset and at each level of CK1 and CK2 with the outputs at the levels the forward sequence passes through, which are part of each state's condition. The outputs are held there for 1 ns and released, and the static power is read 1.9 ns later, when the cell's own half switches carry the state. Output pins have no capacitance in the view, since an output is always driven through a switch or a half switch.
 
 Holders
 -------
 
-adi_flatch_x1 and adi_sr6_x1 hold their lines with a latch and have no data input that sets them, so their Liberty views carry pins, capacitances and leakage but no arcs. Their lines are inout pins with driver_type bus_hold, and their simulations start from the line at 0 (.nodeset). The leakage of adi_sr6_x1 is written for two of its 512 input states, idle and in reset, with every other input at 0. The flatch_hold and sr6_chain benches measure what these cells do.
+adi_flatch_x1 and adi_sr6_x1 hold their lines with a latch and have no data input that sets them, so their Liberty views carry pins, capacitances and leakage but no arcs. Their lines are inout pins with driver_type bus_hold, and their simulations start from the line at 0 (.nodeset). The leakage of adi_sr6_x1 is written for two of its 512 input states, idle and in reset, with every other input at 0. The flatch_hold and sr6_chain benches measure what these cells do on their transistors. The Verilog model of adi_sr6_x1 builds its switches from tranif primitives, which conduct whenever their gate is 1. In a chain it resolves x at each stage's hand-over from its rising to its falling switch. In step i+3 of stage i, PHA falls while the falling switch already ties S to PHB, still high, and P1 is still 1. On the transistors the rising switch's nFET has gate, source and drain at VDD and stays off as its gate falls with its source, but in the model it ties S to PHA, so two strong drivers of opposite value meet on S. The x spreads through the switch gates and the latches, so the block's chain and pattern lines cannot be simulated on the shipped models, and no bench compares the model of adi_sr6_x1 with its netlist.
 
 Pin capacitance
 ---------------
