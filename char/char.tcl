@@ -872,7 +872,7 @@ proc path_cell {cell spec values area pins} {
 
 # toggle_cell: a toggle cell's view, its state in a statetable of the
 # clock and select pins that holds the cell's rest levels; the reset is a
-# power-up clear, released while the clock is 0, and stays out of it
+# power-up clear, applied with the clocks held, and stays out of it
 proc toggle_cell {cell spec values area pins} {
     global loads
     lassign [lmap key {clock select} {dict get $spec toggle $key}] clock select

@@ -52,11 +52,11 @@ set sheets {
         benches {flatch_hold}
     }
     adi_tff_x1 {
-        function "Reversible dual-rail toggle flip-flop. With quadrature clocks and CK2 lagging CK1, Q moves on each rising edge of CK1 and QB on each falling edge, so both divide by two and Q leads QB by a quarter output period. With CK2 leading CK1 the sequence runs backwards. RST clears Q and QB to 0 and is released while CK1 is 0. The state sequence and reset are given in the cell list (doc/cells.rst)."
+        function "Reversible dual-rail toggle flip-flop. With quadrature clocks and CK2 lagging CK1, Q moves on each rising edge of CK1 and QB on each falling edge, so both divide by two and Q leads QB by a quarter output period. With CK2 leading CK1 the sequence runs backwards. RST clears Q and QB to 0 with the clocks held, under the rule of the cell list (Toggle flip-flop, Reset), and a pulse of RST while the clocks run can leave a counter uncleared. The state sequence is given there too."
         benches {tff_toggle}
     }
     adi_tff_x2 {
-        function "Reversible dual-rail toggle flip-flop for the first stage of a counter. It is adi_tff_x1 with the output switches S1 to S4 at twice the nFET width, four fingers a device, which halves the resistance that carries the charge of the later stages. Its sequence, reset and clocking are those of adi_tff_x1."
+        function "Reversible dual-rail toggle flip-flop for the first stage of a counter. It is adi_tff_x1 with the output switches S1 to S4 at twice the nFET width, four fingers a device, which halves the resistance that carries the charge of the later stages. Its sequence and clocking are those of adi_tff_x1, and so is its reset, applied with the clocks held under the rule of the cell list (Toggle flip-flop, Reset)."
         benches {counter_energy}
     }
     adi_tgsel_x2 {

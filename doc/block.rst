@@ -26,7 +26,7 @@ kit1 to kit4 form the kit counter, each an sg13g2_dfrbp_1 whose D takes its own 
      - clocks of count1
    * - COUNT_RST, COUNT_RST_N
      - input
-     - reset of the four counter stages
+     - reset of the four counter stages, applied with the clocks held as the cell list states (Toggle flip-flop, Reset)
    * - Q1 to Q4, Q1_N to Q4_N
      - output
      - the count, Q of each stage

@@ -339,7 +339,7 @@ With CK2 lagging CK1, Q moves on the rising edges of CK1 and QB on its falling e
 Reset
 ~~~~~
 
-The cell has no gain. Started from its operating point at full supply with no reset, it settles with Q = Q_N and QB = QB_N near mid-supply and never toggles. RST clears Q and QB to logic 0 through two half switches to logic 0 of twice the width of H1 to H8. At the width of the others the reset loses to H1 and H3, which a select node left high by the stuck state keeps closed, and the cell stays stuck with the reset applied. RST is asserted while VDD rises, or later while CK1 is 0, and released while CK1 is 0, with CK2 at either level. Q = QB = 0 with CK1 = 0 are units 13 to 15 of the table, in which no switch has a voltage across it. After a common reset, stages 2 to 4 of a ripple counter see CK1 = CK2 = 0.
+The cell has no gain. Started from its operating point at full supply with no reset, it settles with Q = Q_N and QB = QB_N near mid-supply and never toggles. RST clears Q and QB to logic 0 through two half switches to logic 0 of twice the width of H1 to H8. At the width of the others the reset loses to H1 and H3, which a select node left high by the stuck state keeps closed, and the cell stays stuck with the reset applied. RST is asserted while VDD rises, or later with the clocks held and CK1 at 0 for at least 16 edge times, and is released before the clocks resume, with CK2 at either level. A pulse of RST within one CK1-low window of running clocks can leave a counter uncleared, both from the stuck power-up state and after counting. Q = QB = 0 with CK1 = 0 are units 13 to 15 of the table, in which no switch has a voltage across it. After a common reset, stages 2 to 4 of a ripple counter see CK1 = CK2 = 0.
 
 Layout
 ~~~~~~

@@ -110,7 +110,7 @@ The first two rows carry the numbers of the review of the flip-flop, block and l
    * - 18
      - A reset released only while CK1 = 0 and CK2 = 1 can never be released in stages 2 to 4 of a counter, which see CK1 = CK2 = 0 after a common reset.
      - medium
-     - RST is released while CK1 = 0 with CK2 at either level.
+     - RST is asserted with the clocks held and CK1 = 0 for at least 16 edge times, and released before they resume, with CK2 at either level.
      - The tff_toggle bench releases RST once with CK2 at 1 and once at 0 (reset_high_ok, reset_low_ok), and both count at both corners.
    * - a
      - The cell has no power-up state. From its operating point it settles with Q = Q_N and QB = QB_N near mid-supply, fights from CK1 to CK1_N and from VDD to VSS, and never toggles.
